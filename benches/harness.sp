@@ -1,0 +1,28 @@
+.param vdd=2.5 vddl=1.2 trim_hold=-1
+.include ../cells/leyra_span.sp
+
+* supplies ramp up during the search; once a code is held they start at their dc values
+vcc vcc 0 dc {vdd} pwl(0 {trim_hold < 0 ? 0 : vdd} 10n {trim_hold < 0 ? 0 : vdd} 110n {vdd})
+vddl vddl 0 dc {vddl} pwl(0 {trim_hold < 0 ? 0 : vddl} 10n {trim_hold < 0 ? 0 : vddl} 110n {vddl})
+
+* bench reference current with its own leakage and capacitance
+iref 0 iref dc 100u
+rirefleak iref 0 10meg
+cirefpin iref 0 1p
+
+* clock, reset and trim enable through 50 ohm with 100 ps edges
+vclk clocksource 0 dc 0 pulse(0 {vddl} 50n 100p 100p 49.9n 100n)
+rclk clocksource clk 50
+vrst resetsource 0 dc {vddl} pwl(0 0 200n 0 200.1n {vddl})
+rrst resetsource rst_n 50
+vtrim trimsource 0 dc 0 pwl(0 0 500n 0 500.1n {vddl})
+rtrim trimsource trim_en 50
+
+* the macro, its logic outputs loaded by pad inputs
+xtop rfin rfout vcc vddl 0 iref clk rst_n trim_en code4 code3 code2 code1 code0 done leyra_span
+ccode4 code4 0 20f
+ccode3 code3 0 20f
+ccode2 code2 0 20f
+ccode1 code1 0 20f
+ccode0 code0 0 20f
+cdone done 0 20f

@@ -1,0 +1,21 @@
+.subckt gain_cell b c vcas vss
+
+* input device and degeneration
+xq1 mid b e vss npn13G2 Nx=8  $ rb and re half those of Nx=4, for noise and gm; 220 GHz ft at 3 mA; the bias device is a quarter of it
+xre e vss vss rppd w=22u l=0.5u b=0  $ 9.1 ohm, 3.2 ohm of it in the heads; rppd drifts 170 ppm/K where rsil drifts 3100
+
+* cascode
+xq2 c base mid vss npn13G2 Nx=4  $ 280 GHz ft at 3 mA, and 14 fF at the collector where Nx=8 has 23 fF
+xrstop vcas base vss rppd w=1u l=0.5u b=0  $ 200 ohm keeps the four cascode bases apart on the shared vcas wire
+xcbp base vss cap_cmim w=25.8u l=25.8u  $ 1 pF, 5 ohm at 30 GHz
+
+* collector line capacitor
+xcd c vss cap_cmim w=11.35u l=11.35u  $ 195 fF, with the cell's 14 fF and 3 fF of line wiring gives the base line's 212 fF
+
+* estimated wire loads
+xw1 b vss cparasitic c=4f
+xw2 c vss cparasitic c=4f
+xw3 mid vss cparasitic c=2f
+xw4 e vss cparasitic c=2f
+xw5 base vss cparasitic c=2f
+.ends gain_cell

@@ -1,0 +1,104 @@
+"""Figures of the benches that a deck can't print by itself, from the tables it wrote in its run folder.
+
+    python3 -m leyra.figures sp|noise|p1db|system [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR. Each figure is printed as 'name = number'. Anything missing or
+unreadable ends the run with exit code 1 and a line that starts with 'error:'.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import compression, noise, twoport
+from .readers import MeasurementError, wrdata
+
+TONE_HZ = 6.5e9
+SETTLE_PERIODS = 10
+SYSTEM_PERIODS = 16
+
+
+def sp(folder):
+    freq, (s11, s21, s12, s22) = wrdata(folder / "sp.dat", 4, complex_values=True)
+    found = twoport.band_figures(freq, s11, s21, s12, s22)
+    gain = twoport.db(s21)
+    for label, where in (("3g1", 3.1e9), ("6g5", 6.5e9), ("10g6", 10.6e9)):
+        found[f"s21_{label}_db"] = twoport.at(freq, gain, where)
+    return found
+
+
+def noise_figures(folder):
+    freq, (input_noise,) = wrdata(folder / "noise.dat", 1)
+    figure = noise.noise_figure_db(input_noise)
+    inband = (freq >= twoport.BAND_HZ[0] * (1 - 1e-9)) & (freq <= twoport.BAND_HZ[1] * (1 + 1e-9))
+    if freq[0] > twoport.BAND_HZ[0] * (1 + 1e-6) or freq[-1] < twoport.BAND_HZ[1] * (1 - 1e-6) or inband.sum() < 2:
+        raise MeasurementError("the noise sweep does not cover 3.1 to 10.6 GHz")
+    found = {"nf_max_db": float(figure[inband].max())}
+    for label, where in (("3g1", 3.1e9), ("6g5", 6.5e9), ("10g6", 10.6e9)):
+        found[f"nf_{label}_db"] = twoport.at(freq, figure, where)
+    return found
+
+
+def steps(time, envelope):
+    """(start, stop, level) of each stretch where the source's envelope holds still."""
+    level = np.round(envelope, 9)
+    edges = np.flatnonzero(np.abs(np.diff(level)) > 1e-9 * max(1.0, np.abs(level).max()))
+    bounds = np.concatenate(([0], edges + 1, [len(time)]))
+    found = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        if last - first >= 2 and level[first] > 0:
+            found.append((time[first], time[last - 1], float(level[first])))
+    return found
+
+
+def p1db(folder):
+    time, (envelope, output) = wrdata(folder / "p1db.dat", 2)
+    input_dbm, output_dbm = [], []
+    for start, stop, emf in steps(time, envelope):
+        settled = start + SETTLE_PERIODS / TONE_HZ
+        if stop - settled < 5 / TONE_HZ:
+            raise MeasurementError(f"the step at {start:.4g} s is too short to settle and measure")
+        input_dbm.append(compression.dbm(emf / 2))
+        output_dbm.append(compression.dbm(compression.tone(time, output, TONE_HZ, settled, stop)))
+    if len(input_dbm) < 5:
+        raise MeasurementError(f"only {len(input_dbm)} power steps were found in p1db.dat")
+    order = np.argsort(input_dbm)
+    found = {"ip1db_dbm": compression.input_p1db(np.array(input_dbm)[order], np.array(output_dbm)[order])}
+    found["gain_small_db"] = float(output_dbm[order[0]] - input_dbm[order[0]])
+    return found
+
+
+def system(folder):
+    """Gain over the last whole periods of the record, where the tone has settled."""
+    time, (source, output) = wrdata(folder / "system.dat", 2)
+    start = time[-1] - SYSTEM_PERIODS / TONE_HZ
+    emf = compression.tone(time, source, TONE_HZ, start, time[-1])
+    out = compression.tone(time, output, TONE_HZ, start, time[-1])
+    return {"gain_db": float(20 * np.log10(out / (emf / 2))), "pin_dbm": compression.dbm(emf / 2), "pout_dbm": compression.dbm(out)}
+
+
+BENCHES = {"sp": sp, "noise": noise_figures, "p1db": p1db, "system": system}
+
+
+def main(arguments):
+    if not arguments or arguments[0] not in BENCHES or len(arguments) > 2:
+        print(f"error: usage: python3 -m leyra.figures {'|'.join(BENCHES)} [FOLDER]")
+        return 2
+    folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print("error: no run folder: give one or set SIGNOFF_DIR")
+        return 2
+    try:
+        found = BENCHES[arguments[0]](folder)
+    except MeasurementError as error:
+        print(f"error: {error}")
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,27 @@
+# Design notes
+
+Each entry is a design failure met while building the circuit, with its cause and the fix taken.
+
+## Gain cell and lines
+
+**Degeneration too large.** The first rppd degeneration was sized from its body alone (w = 15 um) and came out at 13.3 ohm instead of 9 ohm. Each rppd head adds about 35 ohm um / w, which is half the value of so short a resistor. The resistor was widened to 22 um, which gives 9.1 ohm with 3.2 ohm of it in the heads.
+
+**Gain and noise short with an Nx = 4 input device.** With Nx = 4 the core gave 9.9 dB of S21 at tt, and at ss_hot 7.8 dB of S21 and 5.7 dB of noise figure, both outside the limits. The kit's model gives an Nx = 4 device about 7.1 ohm of emitter resistance and 35 ohm of base resistance, where the budget had taken 3.6 ohm of emitter resistance. The input device became Nx = 8, which halves both, and the base-line capacitors were reduced from 178 fF to 156 fF to take its larger input capacitance (53 fF). The bias npn13G2 became Nx = 2 to stay a quarter of the input device. The cascode stays at Nx = 4, since Nx = 8 would add 9 fF to each collector node.
+
+**Gain tilt from the rsil terminations.** At ss_hot the terminations reach 67 ohm and lift the low-band gain by about 2 dB, while at ff_cold they fall to 37 ohm and lower it by about as much, because they set the low-frequency division on both lines. Terminations re-sized to 50 ohm at each corner flattened both corners in a trial run, which confirms the cause. The design keeps the rsil terminations, because the flatness stays within plus or minus 1.15 dB at every corner.
+
+## Bias DAC and divider
+
+**Slow DAC settling.** With a unit reference of four units (75 uA), VSENSE took 100 ns to settle at tt and 123 ns at ss_hot. A switched branch moves its current source between triode and saturation, which kicked the reference gate by about 65 mV, and that node recovered with a time constant of about 17 ns. A 2 pF capacitor from the gate to VCC made it slower (121 ns). Doubling the reference to eight units (150 uA) brought the settling to 50 to 74 ns at the four corners, inside the 300 ns that the search allows.
+
+**Reference current low.** The reference resistor was first sized for a diode source-gate voltage of 0.98 V. The diode sat at 1.04 V, so the unit current came out 4.7% low. The resistor segments were shortened until reset code 13 gave 100 uA of replica current at tt.
+
+**Level-shifter margin.** With 4 um pull-downs the level shifter switched at 0.90 V of input (ss, -20 C, 2.625 V), only 0.18 V below the 1.08 V rail. Pull-downs of 8 um bring the switching point to 0.84 V.
+
+## Benches
+
+**Trim code read as a redirect.** The first after-trim benches built the code with `>` inside a `.control` let, which ngspice took as an output redirect ("ambiguous output redirect"). The comparisons use `gt` and `lt`.
+
+**Power-up repeated after the search.** The p1db bench first showed 78 dB of loss, because its second transient ran the supply ramp again and measured a circuit that was still powering up. The supply ramps now start at their final values once a code is held.
+
+**Analysis vectors held back.** A `save` list written for the search transient also limited what the following sp analysis kept, so the S-parameter vectors were missing. Every after-trim bench clears it with `delete all` after `reset`.
