@@ -12,7 +12,7 @@ rtl: $(VVP)
 
 $(VVP): rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 	mkdir -p build
-	iverilog -g2012 -Wall -o $@ rtl/trim_sar_cosim.sv rtl/trim_sar.sv
+	iverilog -g2012 -Wall -Wno-timescale -o $@ rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 
 test:
 	$(PYTHON) -m pytest -q tests

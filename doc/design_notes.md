@@ -18,6 +18,18 @@ Each entry is a design failure met while building the circuit, with its cause an
 
 **Level-shifter margin.** With 4 um pull-downs the level shifter switched at 0.90 V of input (ss, -20 C, 2.625 V), only 0.18 V below the 1.08 V rail. Pull-downs of 8 um bring the switching point to 0.84 V.
 
+## Comparator and trim logic
+
+**Decision favoured the last one.** The SR latch's NAND inputs loaded the latch nodes with a capacitance that depends on the latch state, so the comparator favoured its previous decision and decided +1 mV wrongly at tt. Two equal inverters now stand on each side between the latch nodes and the NAND latch.
+
+**Kickback moved the reference.** With only wire load on the inputs, VREF (behind 16 kohm and a few fF) fell 0.29 V at the clock edge while the resistor DAC node of the loop bench fell 0.05 V, and the loop ended at code 15 instead of 22. A 1 pF cmim on each input holds the kickback to about 12 mV of common mode, equal on both sides.
+
+**Latch offset.** The first Monte Carlo gave an offset sigma near 4 mV, about 3 mV of it from the 2 um by 0.3 um latch NMOS. These became 4 um by 1 um, and the sigma fell to 3.2 mV (40 samples at tt).
+
+**Output glitch after each edge.** With the larger latch NMOS, both latch nodes dipped to 0.45 to 0.5 V before they separated, which crossed the trip point of the following inverters, so set and reset both pulsed and the output glitched for about 0.5 ns. A wider latch PMOS removed the dip but raised the offset sigma to 7.8 mV. The fix is a current-limited tail (0.5 um by 2 um), a first inverter skewed to trip at 0.46 to 0.56 V, and the latch PMOS back at 2 um by 0.3 um. The decision now takes 3 to 6.5 ns, which is of no concern at 10 MHz.
+
+**Unknown clock edges in the cosimulation.** An adc_bridge input between in_low and in_high becomes unknown, and Icarus counts 0 to x to 1 on the clock as two rising edges. The bridges use one threshold at half of VDDL.
+
 ## Benches
 
 **Trim code read as a redirect.** The first after-trim benches built the code with `>` inside a `.control` let, which ngspice took as an output redirect ("ambiguous output redirect"). The comparisons use `gt` and `lt`.
@@ -25,3 +37,5 @@ Each entry is a design failure met while building the circuit, with its cause an
 **Power-up repeated after the search.** The p1db bench first showed 78 dB of loss, because its second transient ran the supply ramp again and measured a circuit that was still powering up. The supply ramps now start at their final values once a code is held.
 
 **Analysis vectors held back.** A `save` list written for the search transient also limited what the following sp analysis kept, so the S-parameter vectors were missing. Every after-trim bench clears it with `delete all` after `reset`.
+
+**Time step too small in one mismatch sample.** One of ten mismatch samples of the trim bench at ss_hot stopped at 2.15 us, on a clock edge in the middle of the search, with "Timestep too small". The same deck ran through with a larger transient iteration limit, a smaller gmin, a shunt resistance or the trapezoidal method. The benches use `itl4=100`, which changes no device.
