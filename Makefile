@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/trim_sar.vvp
 
-.PHONY: all rtl check test signoff trim-stats clean
+.PHONY: all rtl check test signoff trim-stats plots clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/leyra.toml system --corner tt
@@ -29,6 +29,11 @@ check: rtl test signoff
 trim-stats: rtl
 	mkdir -p runs
 	$(SIGNOFF) sim signoff/leyra.toml trim --corner tt --samples 100 | tee runs/trim_100_tt.txt
+
+# the README's plot, from the tt runs of the last make check
+RUNS ?= build/signoff/leyra/spec
+plots:
+	$(PYTHON) -m leyra.plots $(RUNS)/sp/tt $(RUNS)/noise/tt doc/sp_noise_tt.png "S-parameters and noise figure after trim, schematic, tt"
 
 clean:
 	rm -rf build

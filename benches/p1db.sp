@@ -1,6 +1,5 @@
 leyra-span input 1-dB compression at 6.5 GHz after the trim search
 .include harness.sp
-.param rf_on=0
 .func emf(dbm) {2*sqrt(0.1*pow(10, dbm/10))}
 
 * 50 ohm source whose EMF steps 1 dB every 3 ns from -30 to -4 dBm available
@@ -32,34 +31,13 @@ venvelope envelope 0 dc 0 pwl(
 + 72n {emf(-6)} 74.98n {emf(-6)}
 + 75n {emf(-5)} 77.98n {emf(-5)}
 + 78n {emf(-4)} 80.98n {emf(-4)} )
-bsignal source 0 v = {rf_on} * v(envelope) * sin(2*pi*6.5e9*time)
+bsignal source 0 v = {trim_hold < 0 ? 0 : 1} * v(envelope) * sin(2*pi*6.5e9*time)
 rsource source rfin 50
 rload rfout 0 50
 
+.include trim_first.sp
+
 .control
-save v(vddl) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
-tran 2n 3.2u
-
-* trimmed code from the pins
-meas tran level find v(vddl) at=3.1u
-meas tran bit4 find v(code4) at=3.1u
-meas tran bit3 find v(code3) at=3.1u
-meas tran bit2 find v(code2) at=3.1u
-meas tran bit1 find v(code1) at=3.1u
-meas tran bit0 find v(code0) at=3.1u
-meas tran finished find v(done) at=3.1u
-let half = level/2
-let trim_code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
-if finished lt half
-  echo "Error: the trim search had not finished by 3.1 us"
-end
-print trim_code
-
-* hold the code and step the power
-alterparam trim_hold = $&trim_code
-alterparam rf_on = 1
-reset
-delete all
 save v(envelope) v(rfout)
 tran 2p 81n 0 4p
 wrdata p1db.dat v(envelope) v(rfout)

@@ -1,36 +1,14 @@
 leyra-span peak collector-emitter voltage at -18 dBm after the trim search
 .include harness.sp
-.param rf_on=0
 
 * -18 dBm available at 6.5 GHz from 50 ohm
-vsignal source 0 dc 0 sin(0 {rf_on*0.0796214} 6.5g)
+vsignal source 0 dc 0 sin(0 {trim_hold < 0 ? 0 : 0.0796214} 6.5g)
 rsource source rfin 50
 rload rfout 0 50
 
+.include trim_first.sp
+
 .control
-save v(vddl) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
-tran 2n 3.2u
-
-* trimmed code from the pins
-meas tran level find v(vddl) at=3.1u
-meas tran bit4 find v(code4) at=3.1u
-meas tran bit3 find v(code3) at=3.1u
-meas tran bit2 find v(code2) at=3.1u
-meas tran bit1 find v(code1) at=3.1u
-meas tran bit0 find v(code0) at=3.1u
-meas tran finished find v(done) at=3.1u
-let half = level/2
-let trim_code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
-if finished lt half
-  echo "Error: the trim search had not finished by 3.1 us"
-end
-print trim_code
-
-* hold the code and drive the tone
-alterparam trim_hold = $&trim_code
-alterparam rf_on = 1
-reset
-delete all
 tran 2p 6n 0 4p
 let vce_input1_wave = v(xtop.xcore.xg1.mid)-v(xtop.xcore.xg1.e)
 meas tran vce_input1 max vce_input1_wave from=1n to=6n

@@ -81,3 +81,13 @@ def test_system_gain(tmp_path):
     rows = [f"{t:.12e} {s:.9e} {t:.12e} {o:.9e}" for t, s, o in zip(time, source, output)]
     (tmp_path / "system.dat").write_text("\n".join(rows) + "\n")
     assert figures.system(tmp_path)["gain_db"] == pytest.approx(20 * np.log10(4), abs=0.01)
+
+
+def test_system_gain_ignores_the_search(tmp_path):
+    time = np.arange(0, 8e-9, 1 / 400e9)
+    tone_on = time >= 4e-9
+    source = np.where(tone_on, 0.02 * np.sin(2 * np.pi * figures.TONE_HZ * time), 0.3)
+    output = np.where(tone_on, 0.08 * np.sin(2 * np.pi * figures.TONE_HZ * time), 0.0)
+    rows = [f"{t:.12e} {s:.9e} {t:.12e} {o:.9e}" for t, s, o in zip(time, source, output)]
+    (tmp_path / "system.dat").write_text("\n".join(rows) + "\n")
+    assert figures.system(tmp_path)["gain_db"] == pytest.approx(20 * np.log10(8), abs=0.01)

@@ -21,7 +21,9 @@ Cell Gk joins the base-line node bk and the collector-line node ck. The reverse 
 
 ## Results
 
-Every figure below comes from the schematic (estimated wire loads, junction areas on every MOS), with the trim search run by the real comparator and the trim logic in the same ngspice session. None comes from an extracted layout or from a model yet. The figures were printed by `signoff sim signoff/leyra.toml BENCH` on 2026-12-21, one bench at a time, at the corners of the locked limits. CI reruns every row in `signoff run`.
+Every figure below comes from the schematic (estimated wire loads, junction areas on every MOS), with the trim search run by the real comparator and the trim logic in the same ngspice session. None comes from an extracted layout or from a model yet. The figures were printed by `signoff sim signoff/leyra.toml BENCH` on 2026-12-21 at the corners of the locked limits, and CI reruns every row in `signoff run`. The plot below comes from the tt runs of the sp and noise benches and was drawn by `python3 -m leyra.plots` (`make plots` redraws it from the last `make check`).
+
+![S-parameters and noise figure at tt](doc/sp_noise_tt.png)
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -32,17 +34,17 @@ Every figure below comes from the schematic (estimated wire loads, junction area
 | Rollett K, lowest 0.1 to 30 GHz | above 1 | 163 | 182 | 167 | 138 | schematic |
 | abs(Delta), highest 0.1 to 30 GHz | below 1 | 0.917 | 0.902 | 0.908 | 0.933 | schematic |
 | noise figure, highest in band | at most 5.5 dB | 4.32 | 4.76 | 4.14 | 3.98 | schematic, .noise |
-| input P1dB at 6.5 GHz | at least -18 dBm | -6.6 | | | | schematic |
-| peak Vce of any HBT at 2.625 V, -18 dBm | at most 1.5 V | 1.38 | | | | schematic |
-| trimmed replica error, 10 mismatch samples | at most 5 % | 2.40 | | | | schematic with trim logic |
-| supply power after trim | at most 45 mW | 33.5 | | | | schematic |
-| whole circuit, gain at -30 dBm (main_tt, main) | at least 8 dB | 12.00 | | | | schematic with trim logic |
+| input P1dB at 6.5 GHz | at least -18 dBm | -6.6 | -5.4 | -7.6 | -8.1 | schematic |
+| peak Vce of any HBT at 2.625 V, -18 dBm | at most 1.5 V | 1.379 | 1.390 | 1.381 | 1.395 | schematic |
+| trimmed replica error, worst of 10 mismatch samples | at most 5 % | 2.40 | 1.84 | 1.87 | 1.19 | schematic with trim logic |
+| supply power after trim (tt only) | at most 45 mW | 33.5 | | | | schematic |
+| whole circuit, gain at -30 dBm (main_tt at tt, main) | at least 8 dB | 12.00 | 9.46 | 11.36 | 14.08 | schematic with trim logic |
 | model against transistors, S21 at 6.5 GHz | at most 0.5 dB | pending | | | | no model yet |
 | logic bench, reset test, flow | no failure, no negative slack | pending | | | | not built yet |
 | S21 stretch | at least 10 dB | 11.38 | 9.31 | 10.73 | 12.28 | schematic, printed only |
 | IIP3 stretch | at least -10 dBm | pending | | | | no model yet |
 
-The untrimmed spread of the replica current at reset code 13 is -19.3 to +22.6% over the four corners with mismatch, and the search brings it within 2.5%. The power figure holds both rails with the comparator still clocked. The trim logic runs in Icarus, so its own VDDL current is not in the figure, while the kit buffers on its outputs are.
+The untrimmed error of the replica current at reset code 13 spans -19.3 to +22.5% over the four corners with mismatch (within 0.9% at tt), and the search brings every sample within 2.4%. After trim each cell carries 3.00 mA at tt, 2.79 mA at ss_hot, 2.93 mA at ss_cold and 3.12 mA at ff_cold (sp bench). The power figure holds both rails with the comparator still clocked. The trim logic runs in Icarus, so its own VDDL current is not in the figure, while the kit buffers on its outputs are.
 
 ## Tools
 
@@ -66,7 +68,7 @@ Two commands set the project up and check it:
 |---|---|
 | cells/ | one block a file: gain_cell, da_core, line_inductors, cascode_divider, bias_dac, strongarm, the logic's SPICE view trim_sar, and the top netlist leyra_span |
 | rtl/ | trim_sar.sv and its wrapper for d_cosim |
-| benches/ | the ngspice decks, one a bench, with harness.sp for the supplies, clock, reset and reference current of the macro |
+| benches/ | the ngspice decks, one a bench: harness.sp holds the supplies, clock, reset and reference current of the macro, and trim_first.sp the search that the after-trim benches run first. core_sp, bias_dc and comparator are block benches for design work, run with `signoff sim`, and no row uses them. |
 | leyra/ | measurement code for the figures that a deck cannot print: band figures, Rollett K and abs(Delta), noise figure, P1dB and gain from transient records |
 | signoff/ | leyra.toml, the locked leyra.limits.toml, and pending, the list of open items |
 | doc/ | design_review.rst (review findings and what covers them), design_notes.md (design failures, cause and fix) |

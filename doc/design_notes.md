@@ -38,4 +38,4 @@ Each entry is a design failure met while building the circuit, with its cause an
 
 **Analysis vectors held back.** A `save` list written for the search transient also limited what the following sp analysis kept, so the S-parameter vectors were missing. Every after-trim bench clears it with `delete all` after `reset`.
 
-**Time step too small in one mismatch sample.** One of ten mismatch samples of the trim bench at ss_hot stopped at 2.15 us, on a clock edge in the middle of the search, with "Timestep too small". The same deck ran through with a larger transient iteration limit, a smaller gmin, a shunt resistance or the trapezoidal method. The benches use `itl4=100`, which changes no device.
+**Time step too small in single mismatch samples.** One of ten mismatch samples of the trim bench at ss_hot stopped at 2.15 us, and one of a hundred at tt stopped at 1.1 us, each on a clock edge in the middle of the search, with "Timestep too small" (after a singular-matrix warning on the internal nodes of the rppd models). A larger transient iteration limit alone mended the first and not the second. A shunt of 1 Tohm from every node to ground (`rshunt=1e12`), a smaller gmin or the trapezoidal method mended both. The benches use `itl4=100 rshunt=1e12`, which changes no device.
