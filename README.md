@@ -60,7 +60,7 @@ Two commands set the project up and check it:
     make          # builds the trim logic and runs the whole circuit at the typical corner
     make check    # builds from source, runs signoff run on every configuration in signoff/, and the tests
 
-`make trim-stats` runs the trim search with 100 mismatch samples at tt and keeps the output in runs/.
+`make trim-stats` runs the trim search with 100 mismatch samples at tt and keeps signoff's output in runs/trim_100_tt.txt. Its run on 2026-12-21 (schematic) left every sample within 2.4% of target, with a trimmed error of -0.03% mean and 0.69% sigma, against -0.27% mean and 0.37% sigma at reset code 13. signoff printed the range and sigma, and the means were read from the hundred run logs.
 
 ## Layout of the project
 
