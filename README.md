@@ -44,7 +44,7 @@ Every figure below comes from the schematic (estimated wire loads, junction area
 | S21 stretch | at least 10 dB | 11.38 | 9.31 | 10.73 | 12.28 | schematic, printed only |
 | IIP3 stretch | at least -10 dBm | pending | | | | no model yet |
 
-The untrimmed error of the replica current at reset code 13 spans -19.3 to +22.5% over the four corners with mismatch (within 0.9% at tt), and the search brings every sample within 2.4%. After trim each cell carries 3.00 mA at tt, 2.79 mA at ss_hot, 2.93 mA at ss_cold and 3.12 mA at ff_cold (sp bench). The power figure holds both rails with the comparator still clocked. The trim logic runs in Icarus, so its own VDDL current is not in the figure, while the kit buffers on its outputs are.
+The untrimmed error of the replica current at reset code 13 spans -19.3 to +22.5% over the four corners with mismatch (within 1.2% at tt in 100 samples), and the search brings every sample within 2.4%. After trim each cell carries 3.00 mA at tt, 2.79 mA at ss_hot, 2.93 mA at ss_cold and 3.12 mA at ff_cold (sp bench). The power figure holds both rails with the comparator still clocked. The trim logic runs in Icarus, so its own VDDL current is not in the figure, while the kit buffers on its outputs are.
 
 ## Tools
 
