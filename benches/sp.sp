@@ -8,12 +8,6 @@ vrfout rfout 0 dc 0 ac 0 portnum 2 z0 50
 .include trim_first.sp
 
 .control
-op
-let cell1_ic_ma = 1000*@q.xtop.xcore.xg1.xq1.qnpn13g2[ic]
-let cell2_ic_ma = 1000*@q.xtop.xcore.xg2.xq1.qnpn13g2[ic]
-let cell3_ic_ma = 1000*@q.xtop.xcore.xg3.xq1.qnpn13g2[ic]
-let cell4_ic_ma = 1000*@q.xtop.xcore.xg4.xq1.qnpn13g2[ic]
-print cell1_ic_ma cell2_ic_ma cell3_ic_ma cell4_ic_ma
 sp lin 300 0.1g 30g
 wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2
 .endc

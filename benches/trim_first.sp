@@ -1,5 +1,7 @@
 .control
 save v(vddl) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
+save @q.xtop.xcore.xg1.xq1.qnpn13g2[ic] @q.xtop.xcore.xg2.xq1.qnpn13g2[ic]
+save @q.xtop.xcore.xg3.xq1.qnpn13g2[ic] @q.xtop.xcore.xg4.xq1.qnpn13g2[ic]
 tran 2n 3.2u
 
 * trimmed code from the pins
@@ -16,6 +18,16 @@ if finished lt half
   echo "Error: the trim search had not finished by 3.1 us"
 end
 print trim_code
+
+* each cell's collector current with the trimmed code, from the transient
+let cell1 = 1000*@q.xtop.xcore.xg1.xq1.qnpn13g2[ic]
+let cell2 = 1000*@q.xtop.xcore.xg2.xq1.qnpn13g2[ic]
+let cell3 = 1000*@q.xtop.xcore.xg3.xq1.qnpn13g2[ic]
+let cell4 = 1000*@q.xtop.xcore.xg4.xq1.qnpn13g2[ic]
+meas tran cell1_ic_ma avg cell1 from=3.0u to=3.1u
+meas tran cell2_ic_ma avg cell2 from=3.0u to=3.1u
+meas tran cell3_ic_ma avg cell3 from=3.0u to=3.1u
+meas tran cell4_ic_ma avg cell4 from=3.0u to=3.1u
 
 * hold the code for the analyses that follow
 alterparam trim_hold = $&trim_code
