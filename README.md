@@ -21,7 +21,7 @@ Cell Gk joins the base-line node bk and the collector-line node ck. The reverse 
 
 ## Results
 
-Every figure below comes from the schematic (estimated wire loads, junction areas on every MOS), with the trim search run by the real comparator and the trim logic in the same ngspice session. None comes from an extracted layout or from a model yet. The figures were printed by `signoff sim signoff/leyra.toml BENCH` on 2026-12-21 at the corners of the locked limits, and CI reruns every row in `signoff run`. The plot below comes from the tt runs of the sp and noise benches and was drawn by `python3 -m leyra.plots` (`make plots` redraws it from the last `make check`).
+Every figure below comes from the schematic (estimated wire loads, junction areas on every MOS), with the trim search run by the real comparator and the trim logic in the same ngspice session. None comes from an extracted layout or from a model yet. The figures were printed by `signoff sim signoff/leyra.toml BENCH` on 2026-12-21 at the corners of the locked limits. `make check` on a fresh clone (`signoff run`, whole) gave the same figures on the same day, and CI reruns every row. The plot below comes from the tt runs of the sp and noise benches and was drawn by `python3 -m leyra.plots` (`make plots` redraws it from the last `make check`).
 
 ![S-parameters and noise figure at tt](doc/sp_noise_tt.png)
 
