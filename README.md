@@ -68,7 +68,7 @@ Two commands set the project up and check it:
 |---|---|
 | cells/ | one block a file: gain_cell, da_core, line_inductors, cascode_divider, bias_dac, strongarm, the logic's SPICE view trim_sar, and the top netlist leyra_span |
 | rtl/ | trim_sar.sv and its wrapper for d_cosim |
-| benches/ | the ngspice decks, one a bench: harness.sp holds the supplies, clock, reset and reference current of the macro, and trim_first.sp the search that the after-trim benches run first. core_sp, bias_dc and comparator are block benches for design work, run with `signoff sim`, and no row uses them. |
+| benches/ | the ngspice decks, one a bench: harness.sp holds the supplies, clock, reset and reference current of the macro, trim_search.sp the search transient that every bench but core_sp, bias_dc and comparator runs, and trim_first.sp that search followed by the hold of its code. core_sp, bias_dc and comparator are block benches for design work, run with `signoff sim`, and no row uses them. |
 | leyra/ | measurement code for the figures that a deck cannot print: band figures, Rollett K and abs(Delta), noise figure, P1dB and gain from transient records |
 | signoff/ | leyra.toml, the locked leyra.limits.toml, and pending, the list of open items |
 | doc/ | design_review.rst (review findings and what covers them), design_notes.md (design failures, cause and fix) |
