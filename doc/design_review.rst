@@ -56,14 +56,14 @@ test or run that now covers each finding.
        -16.5 dBm with the current held.
      - serious
      - Plant the opposite slip, a degeneration three times too large, aimed at ``s21_min``.
-     - The fault entry of that slip, which is not built yet and stands in signoff/pending.
+     - The fault entry of that slip, not built yet: pending row ``fault_degeneration``.
    * - R7
      - ngspice's reset re-reads the deck, so a mismatch draw after alterparam and reset could differ from the one
        that the search trimmed.
      - none as fixed
      - The trim bench reads its figures inside the search transient with no reset, and the benches that reset
        after the search run without mismatch.
-     - Reading benches/trim.sp: no reset between the search and its figures.
+     - Reading benches/trim.sp with benches/trim_search.sp: no reset between the search and its figures.
    * - R8
      - The block diagram joined b1 to the cell at c4, which would add the cell currents out of phase.
      - minor
