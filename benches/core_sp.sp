@@ -29,7 +29,7 @@ xlac5 ac5 0 line_inductor l=0.28n
 * cascode bias stand-in
 vcas vcas_src 0 {0.85*vdd}
 rcas vcas_src vcas 800
-xcvcas vcas 0 cap_cmim w=57.7u l=57.7u
+xcvcas vcas 0 cap_cmim w=45u l=45u  $ 3 pF, as the divider's own
 
 * mirror stand-in, the bias device of bias_dac
 ibias vcc vb1 dc 0.75m
@@ -47,12 +47,14 @@ xcore rfin rfout pb0 b1 b2 b3 b4 pb5 ab0 ab5 pc0 c1 c2 c3 c4 pc5 ac0 ac5 vcas vb
 
 .control
 * idle currents
-save @q.xcore.xg1.xq1.qnpn13g2[ic] @q.xcore.xg2.xq1.qnpn13g2[ic] @q.xcore.xg3.xq1.qnpn13g2[ic] @q.xcore.xg4.xq1.qnpn13g2[ic]
+* the probes name the input devices as the extraction does (xg1/xq1 becomes xg1_xq1), since
+* signoff rewrites no path that is not led by the instance xcore
+save @q.xcore.xg1_xq1.qnpn13g2[ic] @q.xcore.xg2_xq1.qnpn13g2[ic] @q.xcore.xg3_xq1.qnpn13g2[ic] @q.xcore.xg4_xq1.qnpn13g2[ic]
 tran 10p 3n
-let ic1 = @q.xcore.xg1.xq1.qnpn13g2[ic]*1e3
-let ic2 = @q.xcore.xg2.xq1.qnpn13g2[ic]*1e3
-let ic3 = @q.xcore.xg3.xq1.qnpn13g2[ic]*1e3
-let ic4 = @q.xcore.xg4.xq1.qnpn13g2[ic]*1e3
+let ic1 = @q.xcore.xg1_xq1.qnpn13g2[ic]*1e3
+let ic2 = @q.xcore.xg2_xq1.qnpn13g2[ic]*1e3
+let ic3 = @q.xcore.xg3_xq1.qnpn13g2[ic]*1e3
+let ic4 = @q.xcore.xg4_xq1.qnpn13g2[ic]*1e3
 meas tran cell1_ic_ma avg ic1 from=2n to=3n
 meas tran cell2_ic_ma avg ic2 from=2n to=3n
 meas tran cell3_ic_ma avg ic3 from=2n to=3n

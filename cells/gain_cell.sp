@@ -10,12 +10,6 @@ xrstop vcas base vss rppd w=1u l=0.5u b=0  $ 200 ohm keeps the four cascode base
 xcbp base vss cap_cmim w=25.8u l=25.8u  $ 1 pF, 5 ohm at 30 GHz
 
 * collector line capacitor
-xcd c vss cap_cmim w=11.35u l=11.35u  $ 195 fF, with the cell's 14 fF and 3 fF of line wiring gives the base line's 212 fF
+xcd c vss cap_cmim w=11.35u l=11.35u  $ 195 fF; with the cascode's collector and 7.5 fF of drawn wiring the node holds 212 fF, as on the base line (extracted, tt)
 
-* estimated wire loads
-xw1 b vss cparasitic c=4f
-xw2 c vss cparasitic c=4f
-xw3 mid vss cparasitic c=2f
-xw4 e vss cparasitic c=2f
-xw5 base vss cparasitic c=2f
 .ends gain_cell

@@ -1,0 +1,440 @@
+"""Layout of da_core from the kit's PCells, with every size read from cells/gain_cell.sp and cells/da_core.sp.
+
+    $PYTHON_EXE layout/da_core.py build/gds/da_core.gds doc/da_core_layout.png
+
+Run from the project's root. The lumped line inductors and the choke are not drawn. Their nodes are
+ports of da_core: the line nodes are labelled on TopMetal1, where an inductor would land, and the
+arms' lower nodes on the Metal5 plates of their capacitors.
+"""
+
+import os
+import re
+import struct
+import sys
+import zlib
+from pathlib import Path
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
+sys.path[:0] = [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+
+GRID = 0.005
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+
+METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
+LABEL = 25
+
+# via layer, size, space, enclosure by the metal below and above
+VIAS = {
+    METAL1: ((19, 0), 0.19, 0.29, 0.05, 0.05),
+    METAL2: ((29, 0), 0.19, 0.29, 0.05, 0.05),
+    METAL3: ((49, 0), 0.19, 0.29, 0.05, 0.05),
+    METAL4: ((66, 0), 0.19, 0.29, 0.05, 0.05),
+    METAL5: ((125, 0), 0.42, 0.42, 0.1, 0.42),
+}
+
+GAP = 1.0        # between device outlines
+TIGHT = 0.6      # between the two transistors and their resistor
+PAD = 2.0        # side of a via stack
+RAIL = 2.0       # height of a vss rail
+WIRE = 2.0       # width of a TopMetal1 link
+
+
+# netlists
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk]?)", text.strip().lower())
+    if not match:
+        raise ValueError(f"cannot read the value {text!r}")
+    return float(match[1]) * SCALES[match[2]]
+
+
+def subcircuits(*paths):
+    """{subcircuit: {instance: (nodes, model, {parameter: value})}}, names in lower case."""
+    found = {}
+    for path in paths:
+        lines = []
+        for line in Path(path).read_text().splitlines():
+            line = re.sub(r"(^|\s)\$.*$", "", line).strip()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        inside = None
+        for line in lines:
+            words = re.sub(r"\s*=\s*", "=", line).lower().split()
+            if words[0] == ".subckt":
+                inside = found.setdefault(words[1], {})
+            elif words[0] == ".ends":
+                inside = None
+            elif inside is not None and words[0][0] == "x":
+                nodes = [word for word in words[1:] if "=" not in word]
+                values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                if "m" in values:
+                    raise ValueError(f"{path}: {words[0]} has m=, which the layout does not draw; repeat the instance")
+                inside[words[0]] = (nodes[:-1], nodes[-1], values)
+    return found
+
+
+def microns(text):
+    return f"{number(text) * 1e6:.6g}u"
+
+
+def pcell_of(device):
+    """The kit's PCell and its parameters for a netlisted device."""
+    nodes, model, values = device
+    if model == "npn13g2":
+        return "npn13G2", {"Nx": int(number(values.get("nx", "1")))}
+    if model == "cap_cmim":
+        return "cmim", {"w": microns(values["w"]), "l": microns(values["l"])}
+    if model in ("rppd", "rsil"):
+        if number(values.get("b", "0")):
+            raise ValueError(f"a bent {model} is not drawn here, because the kit's LVS reads each bend as more length")
+        return model, {"w": microns(values["w"]), "l": microns(values["l"])} | ({"b": 0} if model == "rppd" else {})
+    raise ValueError(f"the kit has no PCell drawn here for the model {model}")
+
+
+# drawing
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Canvas:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.variants = {}
+
+    def pcell(self, device):
+        return self.kit_cell(*pcell_of(device))
+
+    def kit_cell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            self.variants[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return Part(self.layout, self.variants[key])
+
+    def put(self, target, part, left=None, bottom=None, centre_x=None, right=None, top=None):
+        """Place part by its outline: one of left, right or centre_x, and one of bottom or top."""
+        box = part.outline
+        x = left - box.left if left is not None else right - box.right if right is not None else centre_x - box.center().x
+        y = bottom - box.bottom if bottom is not None else top - box.top
+        return self.at(target, part, x, y)
+
+    def at(self, target, part, x, y):
+        """Place part with its own origin at (x, y)."""
+        x, y = snap(x), snap(y)
+        target.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(x, y)))
+        return part.moved(x, y)
+
+    def row(self, target, parts, edge, top, leftwards=False):
+        """Place parts side by side from edge, hanging from top."""
+        placed = []
+        for part in parts:
+            if leftwards:
+                placed.append(self.put(target, part, right=edge, top=top))
+                edge = placed[-1].outline.left - GAP
+            else:
+                placed.append(self.put(target, part, left=edge, top=top))
+                edge = placed[-1].outline.right + GAP
+        return placed
+
+    def box(self, target, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        target.shapes(self.layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+        return db.DBox(x1, y1, x2, y2)
+
+    def vias(self, target, lower, box):
+        """An array of vias from lower to the metal above, as many as fit in box with both enclosures."""
+        layer, side, space, below, above = VIAS[lower]
+        margin = max(below, above)
+        counts = [int((extent - 2 * margin + space) // (side + space)) for extent in (box.width(), box.height())]
+        if min(counts) < 1:
+            raise ValueError(f"no via above {lower} fits in {box}")
+        left = snap(box.center().x - (counts[0] * (side + space) - space) / 2)
+        bottom = snap(box.center().y - (counts[1] * (side + space) - space) / 2)
+        for i in range(counts[0]):
+            for j in range(counts[1]):
+                x, y = left + i * (side + space), bottom + j * (side + space)
+                self.box(target, layer, x, y, x + side, y + side)
+
+    def stack(self, target, box, bottom, top):
+        """Metal on every level from bottom to top over box, joined by via arrays."""
+        levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        for level in levels:
+            self.box(target, level, box.left, box.bottom, box.right, box.top)
+            if level != top:
+                self.vias(target, level, box)
+        return box
+
+    def label(self, target, layer, text, box):
+        point = box.center()
+        target.shapes(self.layout.layer(layer[0], LABEL)).insert(db.DText(text, db.DTrans(snap(point.x), snap(point.y))))
+
+
+class Part:
+    """A PCell variant, or one placed at (x, y), with its terminal shapes in the placed frame."""
+
+    def __init__(self, layout, cell, x=0.0, y=0.0):
+        self.layout, self.cell, self.x, self.y = layout, cell, x, y
+
+    def moved(self, x, y):
+        return Part(self.layout, self.cell, x, y)
+
+    @property
+    def outline(self):
+        return self.cell.dbbox().moved(db.DVector(self.x, self.y))
+
+    def shapes(self, layer):
+        region = db.Region(self.cell.begin_shapes_rec(self.layout.layer(*layer))).merged()
+        boxes = [polygon.bbox().to_dtype(self.layout.dbu).moved(db.DVector(self.x, self.y)) for polygon in region.each()]
+        return sorted(boxes, key=lambda box: (box.center().y, box.center().x))
+
+    # npn13G2: base and collector are its lowest and highest Metal1 strips
+    @property
+    def base(self):
+        return [box for box in self.shapes(METAL1) if box.width() > 2 * box.height()][0]
+
+    @property
+    def collector(self):
+        return [box for box in self.shapes(METAL1) if box.width() > 2 * box.height()][-1]
+
+    @property
+    def emitter(self):
+        return self.shapes(METAL2)[0]
+
+    # a straight resistor's contact heads
+    @property
+    def low(self):
+        return self.shapes(METAL1)[0]
+
+    @property
+    def high(self):
+        return self.shapes(METAL1)[-1]
+
+    # cmim
+    @property
+    def plate(self):
+        return self.shapes(TOPMETAL1)[0]
+
+    @property
+    def bottom_plate(self):
+        return self.shapes(METAL5)[0]
+
+
+def rail(canvas, target, x1, x2, y):
+    """A vss rail from Metal1 to Metal5 over a substrate tie."""
+    tap = canvas.kit_cell("ptap1", {"w": f"{snap(x2 - x1 - 1.0):.6g}u", "l": "0.5u"})
+    canvas.put(target, tap, centre_x=(x1 + x2) / 2, bottom=y + RAIL / 2 - tap.outline.height() / 2)
+    box = db.DBox(x1, y, x2, y + RAIL)
+    for level in METALS[:METALS.index(METAL5) + 1]:
+        canvas.box(target, level, box.left, box.bottom, box.right, box.top)
+        if level != METAL5:
+            # vias kept off the ends, because the rails of neighbouring cells abut
+            canvas.vias(target, level, box.enlarged(-0.2, 0))
+    return box
+
+
+def wire(canvas, target, layer, box, towards, width=WIRE):
+    """A straight wire from box to the box towards, level with box and as wide as given."""
+    middle = box.center()
+    if towards.left > box.right or towards.right < box.left:
+        x1, x2 = (box.left, towards.center().x) if towards.left > box.right else (towards.center().x, box.right)
+        return canvas.box(target, layer, x1, middle.y - width / 2, x2, middle.y + width / 2)
+    y1, y2 = (box.bottom, towards.center().y) if towards.bottom > box.top else (towards.center().y, box.top)
+    return canvas.box(target, layer, middle.x - width / 2, y1, middle.x + width / 2, y2)
+
+
+# the gain cell
+
+def gain_cell(canvas, devices, line_cap):
+    """One gain cell with its pieces of the vss and vcas rails. Its left column holds Cd under the upper
+    rail and leaves room for a base line capacitor of line_cap's outline on the lower rail."""
+    names = ("xq1", "xre", "xq2", "xrstop", "xcbp", "xcd")
+    if sorted(devices) != sorted(names):
+        raise ValueError(f"gain_cell holds {', '.join(devices)}, where the layout draws {', '.join(names)}")
+    cell = canvas.layout.create_cell("gain_cell")
+    q1, re_, q2, stop, bypass, cd = (canvas.pcell(devices[name]) for name in names)
+
+    # transistor column, bottom up
+    column = max(cd.outline.width(), line_cap.width())
+    b_x = column + GAP
+    middle = b_x + PAD + GAP + max(part.outline.width() for part in (q1, re_, q2)) / 2
+    re_ = canvas.put(cell, re_, centre_x=middle, bottom=RAIL + GAP)
+    q1 = canvas.at(cell, q1, middle - q1.emitter.center().x, re_.outline.top + TIGHT - q1.outline.bottom)
+    q2 = canvas.at(cell, q2, middle - q2.emitter.center().x, q1.outline.top + TIGHT - q2.outline.bottom)
+
+    # degeneration to rail and emitter
+    canvas.box(cell, METAL1, re_.low.left, RAIL - 0.1, re_.low.right, re_.low.top)
+    lead = canvas.box(cell, METAL2, max(q1.emitter.left, re_.high.left), re_.high.bottom,
+                      min(q1.emitter.right, re_.high.right), q1.emitter.bottom + 0.3)
+    canvas.vias(cell, METAL1, db.DBox(lead.left, re_.high.bottom, lead.right, re_.high.top))
+
+    # mid node on Metal2
+    strip = db.DBox(q2.emitter.left, q1.collector.bottom, q2.emitter.right, q1.collector.top)
+    canvas.box(cell, METAL2, strip.left, strip.bottom, strip.right, q2.emitter.bottom + 0.3)
+    canvas.vias(cell, METAL1, strip)
+
+    # base line node
+    y = q1.base.center().y
+    b_pad = canvas.stack(cell, db.DBox(b_x, y - PAD / 2, b_x + PAD, y + PAD / 2), METAL1, TOPMETAL1)
+    canvas.box(cell, METAL1, b_pad.right - 0.1, q1.base.bottom, q1.base.left + 0.1, q1.base.top)
+
+    # collector line node
+    x, y = q2.collector.center().x, q2.outline.top + 0.3
+    c_pad = canvas.stack(cell, db.DBox(x - PAD / 2, y, x + PAD / 2, y + PAD), METAL1, TOPMETAL1)
+    canvas.box(cell, METAL1, c_pad.left, q2.collector.bottom, c_pad.right, c_pad.bottom + 0.1)
+
+    # cascode base and stopper
+    right = max(part.outline.right for part in (q1, re_, q2))
+    stop = canvas.at(cell, stop, right + GAP - stop.outline.left, q2.base.center().y - stop.high.center().y)
+    y = q2.base.center().y
+    base_pad = canvas.stack(cell, db.DBox(stop.outline.right + GAP, y - PAD / 2, stop.outline.right + GAP + PAD, y + PAD / 2),
+                            METAL1, TOPMETAL1)
+    canvas.box(cell, METAL1, q2.base.right - 0.1, q2.base.bottom, base_pad.left + 0.1, q2.base.top)
+
+    # vcas rail on Metal3
+    vcas_y = (q1.outline.top + q2.outline.bottom) / 2
+    vcas_pad = db.DBox(stop.low.left, vcas_y - 0.5, stop.low.right, vcas_y + 0.5)
+    canvas.box(cell, METAL1, stop.low.left, vcas_pad.bottom, stop.low.right, stop.low.top)
+    canvas.stack(cell, vcas_pad, METAL1, METAL3)
+
+    # cascode base bypass
+    bypass = canvas.put(cell, bypass, left=base_pad.right + GAP, bottom=RAIL)
+    wire(canvas, cell, TOPMETAL1, base_pad, bypass.plate)
+
+    # Cd under the upper rail
+    upper = max(c_pad.top + GAP, bypass.outline.top, RAIL + line_cap.height() + GAP + cd.outline.height())
+    cd = canvas.put(cell, cd, right=column, top=upper)
+    wire(canvas, cell, TOPMETAL1, c_pad, cd.plate)
+
+    width = bypass.outline.right + GAP
+    rail(canvas, cell, 0, width, 0)
+    rail(canvas, cell, 0, width, upper)
+    vcas = canvas.stack(cell, db.DBox(0, vcas_y - 0.5, width, vcas_y + 0.5), METAL3, METAL3)
+    return cell, {"b": b_pad, "c": c_pad, "vcas": vcas, "width": width, "height": upper + RAIL}
+
+
+def draw(gain_netlist="cells/gain_cell.sp", core_netlist="cells/da_core.sp"):
+    circuits = subcircuits(gain_netlist, core_netlist)
+    devices, core = circuits["gain_cell"], dict(circuits["da_core"])
+    canvas = Canvas()
+    top = canvas.layout.create_cell("da_core")
+
+    def take(nodes, model="cap_cmim"):
+        """The core's devices on these nodes, in the netlist's order, each drawn by one PCell."""
+        found = [name for name, (on, kind, _) in core.items() if kind == model and on[:len(nodes)] == list(nodes)]
+        if not found:
+            raise ValueError(f"{core_netlist} has no {model} on {' '.join(nodes)}")
+        return [core.pop(name) for name in found]
+
+    def parts(nodes, model="cap_cmim"):
+        return [canvas.pcell(device) for device in take(nodes, model)]
+
+    cells = [name for name, (_, kind, _) in core.items() if kind == "gain_cell"]
+    if len(cells) != 4:
+        raise ValueError(f"{core_netlist} has {len(cells)} gain cells, not four")
+    line_caps = [take([f"b{k}", "vss"])[0] for k in range(1, 5)]
+    line_caps = [canvas.pcell(device) for device in line_caps]
+    widest = db.DBox(0, 0, max(cap.outline.width() for cap in line_caps), max(cap.outline.height() for cap in line_caps))
+    gain, places = gain_cell(canvas, devices, widest)
+    pitch = places["width"]
+
+    # four cells at one pitch
+    for k, name in enumerate(cells):
+        nodes = core.pop(name)[0]
+        if nodes != [f"b{k + 1}", f"c{k + 1}", "vcas", "vss"]:
+            raise ValueError(f"{name} joins {' '.join(nodes)}; the layout draws gain cell k on bk and ck")
+        x = k * pitch
+        top.insert(db.DCellInstArray(gain.cell_index(), db.DTrans(x, 0)))
+        b_pad, c_pad = (places[node].moved(db.DVector(x, 0)) for node in "bc")
+        cap = canvas.put(top, line_caps[k], left=x + widest.width() - line_caps[k].outline.width(), bottom=RAIL)
+        wire(canvas, top, TOPMETAL1, b_pad, cap.plate)
+        canvas.label(top, TOPMETAL1, f"b{k + 1}", b_pad)
+        canvas.label(top, TOPMETAL1, f"c{k + 1}", c_pad)
+    strip = db.DBox(0, 0, 4 * pitch, places["height"])
+    canvas.label(top, METAL3, "vcas", places["vcas"])
+    canvas.label(top, METAL1, "vss", db.DBox(0, 0, pitch, RAIL))
+
+    # terminations and their bypasses
+    row = -GAP - PAD
+    left = canvas.row(top, parts(["tc", "vss"]), 0, 0)
+    right = canvas.row(top, parts(["vb1", "vss"]), strip.right, 0, leftwards=True)
+    ends(canvas, top, parts(["pc0", "tc"], "rsil")[0], "pc0", "tc", left, parts(["pc0", "ac0"])[0], "ac0", row, False)
+    ends(canvas, top, parts(["pb5", "vb1"], "rsil")[0], "pb5", "vb1", right, parts(["pb5", "ab5"])[0], "ab5", row, True)
+
+    # DC blocks and end arms
+    block_in = canvas.put(top, parts(["pb0", "rfin"])[0], right=strip.left - GAP, top=strip.top)
+    block_out = canvas.put(top, parts(["pc5", "rfout"])[0], left=strip.right + GAP, top=strip.top)
+    for block, arm_nodes, port in ((block_in, ["pb0", "ab0"], "rfin"), (block_out, ["pc5", "ac5"], "rfout")):
+        arm = canvas.put(top, parts(arm_nodes)[0], centre_x=block.outline.center().x, top=block.outline.bottom - GAP)
+        canvas.box(top, TOPMETAL1, arm.plate.center().x - WIRE / 2, arm.plate.center().y,
+                   arm.plate.center().x + WIRE / 2, block.plate.center().y)
+        canvas.label(top, TOPMETAL1, arm_nodes[0], arm.plate)
+        canvas.label(top, METAL5, arm_nodes[1], arm.bottom_plate)
+        canvas.label(top, METAL5, port, block.bottom_plate)
+
+    if core:
+        raise ValueError(f"{core_netlist} holds {', '.join(core)}, which the layout does not place")
+    return canvas, top
+
+
+def ends(canvas, top, resistor, outer, inner, bypasses, arm, arm_node, y, leftwards):
+    """A termination standing below the lower rail beside its bypasses, its inner head on a stack joined to
+    the bypasses' plates and its outer head on a stack joined to the arm."""
+    edge = bypasses[-1].outline
+    inner_x = edge.left - GAP - PAD if leftwards else edge.right + GAP
+    resistor_x = inner_x - GAP - resistor.outline.width() if leftwards else inner_x + PAD + GAP
+    placed = canvas.put(top, resistor, left=resistor_x, top=y)
+    inner_pad = canvas.stack(top, db.DBox(inner_x, placed.low.center().y - PAD / 2, inner_x + PAD,
+                                          placed.low.center().y + PAD / 2), METAL1, TOPMETAL1)
+    wire(canvas, top, METAL1, placed.low, inner_pad, placed.low.height())
+    for plate in bypasses:
+        wire(canvas, top, TOPMETAL1, inner_pad, plate.plate)
+    outer_x = resistor_x - GAP - PAD if leftwards else placed.outline.right + GAP
+    outer_pad = canvas.stack(top, db.DBox(outer_x, placed.high.center().y - PAD / 2, outer_x + PAD,
+                                          placed.high.center().y + PAD / 2), METAL1, TOPMETAL1)
+    wire(canvas, top, METAL1, placed.high, outer_pad, placed.high.height())
+    arm_x = outer_x - GAP - arm.outline.width() if leftwards else outer_x + PAD + GAP
+    arm = canvas.put(top, arm, left=arm_x, top=outer_pad.top)
+    wire(canvas, top, TOPMETAL1, outer_pad, arm.plate)
+    canvas.label(top, TOPMETAL1, outer, outer_pad)
+    canvas.label(top, TOPMETAL1, inner, inner_pad)
+    canvas.label(top, METAL5, arm_node, arm.bottom_plate)
+
+
+def picture(gds, png, width=1200):
+    """A small picture of the layout in the kit's layer colours."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("grid-visible", "false")
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
+    view.load_layout(str(gds))
+    view.load_layer_props(str(KIT / "tech/sg13g2.lyp"))
+    view.max_hier()
+    box = view.active_cellview().cell.dbbox().enlarged(2, 2)
+    height = round(width * box.height() / box.width())
+    view.save_image_with_options(str(png), width, height, 0, 0, 0, box, False)
+
+    # provenance in a text chunk
+    note = b"tEXt" + b"Comment\0" + b"generated by layout/da_core.py (make layout) from cells/gain_cell.sp and cells/da_core.sp"
+    data = png.read_bytes()
+    png.write_bytes(data[:33] + struct.pack(">I", len(note) - 4) + note + struct.pack(">I", zlib.crc32(note)) + data[33:])
+
+
+if __name__ == "__main__":
+    gds, png = Path(sys.argv[1]), Path(sys.argv[2]) if len(sys.argv) > 2 else None
+    canvas, top = draw()
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    canvas.layout.write(str(gds))
+    if png:
+        picture(gds, png)
