@@ -1,14 +1,17 @@
-bias_dac and cascode_divider at codes 0, 13 and 31
+bias_dac and cascode_divider at codes 0, 13 and 31, loaded by the core and the comparator
 
-.include ../cells/bias_dac.sp
+.include ../cells/gain_cell.sp
+.include ../cells/da_core.sp
+.include ../cells/line_inductors.sp
 .include ../cells/cascode_divider.sp
+.include ../cells/bias_dac.sp
+.include ../cells/strongarm.sp
 
 * supplies
 vdac vcc_dac 0 {vdd}
 vdiv vcc_div 0 {vdd}
-vcascode vcc_cascode 0 {vdd}
+vcore vcc_core 0 {vdd}
 vlogic vddl 0 {vddl}
-vcollector vcollector 0 1.2
 
 * code 13 from reset, then 0, 31 and 0 again
 vbit4 in4 0 pwl(0 0 5u 0 5.0001u {vddl} 7u {vddl} 7.0001u 0)
@@ -35,54 +38,66 @@ cpin iref 0 1p
 xdac vcc_dac vddl 0 code4 code3 code2 code1 code0 iref vb1 vsense vref bias_dac
 xdiv vcc_div vcas 0 cascode_divider
 
-* input devices of the four cells
-xbypass vb1 0 cap_cmim w=81.6u l=81.6u
-vbaseline vb1 termination 0
-xrtb termination baseline 0 rsil w=2u l=13.3u b=0
-vc1 vcollector collector1 0
-vc2 vcollector collector2 0
-vc3 vcollector collector3 0
-vc4 vcollector collector4 0
-xq1 collector1 baseline emitter1 0 npn13G2 Nx=4
-xq2 collector2 baseline emitter2 0 npn13G2 Nx=4
-xq3 collector3 baseline emitter3 0 npn13G2 Nx=4
-xq4 collector4 baseline emitter4 0 npn13G2 Nx=4
-xre1 emitter1 0 0 rppd w=22u l=0.5u b=0
-xre2 emitter2 0 0 rppd w=22u l=0.5u b=0
-xre3 emitter3 0 0 rppd w=22u l=0.5u b=0
-xre4 emitter4 0 0 rppd w=22u l=0.5u b=0
+* core between its line inductors and choke, 50 ohm on both rf pins
+xcore rfin rfout pb0 b1 b2 b3 b4 pb5 ab0 ab5 pc0 c1 c2 c3 c4 pc5 ac0 ac5 vcas vb1 0 da_core
+xlbe0 pb0 b1 line_inductor l=0.424n
+xlb1 b1 b2 line_inductor l=0.53n
+xlb2 b2 b3 line_inductor l=0.53n
+xlb3 b3 b4 line_inductor l=0.53n
+xlbe5 b4 pb5 line_inductor l=0.424n
+xlba0 ab0 0 line_inductor l=0.283n
+xlba5 ab5 0 line_inductor l=0.283n
+xlce0 pc0 c1 line_inductor l=0.424n
+xlc1 c1 c2 line_inductor l=0.53n
+xlc2 c2 c3 line_inductor l=0.53n
+xlc3 c3 c4 line_inductor l=0.53n
+xlce5 c4 pc5 line_inductor l=0.424n
+xlca0 ac0 0 line_inductor l=0.283n
+xlca5 ac5 0 line_inductor l=0.283n
+xchoke vcc_core pc0 choke
+rsource rfin 0 50
+rload rfout 0 50
 
-* cascode bases
-xk1 vcc_cascode vcas cascode1 0 npn13G2 Nx=4
-xk2 vcc_cascode vcas cascode2 0 npn13G2 Nx=4
-xk3 vcc_cascode vcas cascode3 0 npn13G2 Nx=4
-xk4 vcc_cascode vcas cascode4 0 npn13G2 Nx=4
-ik1 cascode1 0 3m
-ik2 cascode2 0 3m
-ik3 cascode3 0 3m
-ik4 cascode4 0 3m
-
-.save v(vb1) v(vsense) v(vref) v(vcas) v(vcc_div) v(vcc_dac) v(xdac.mainf) v(xdac.replf)
-.save i(vdiv) i(vcascode) i(vbaseline) i(vc1) i(vc2) i(vc3) i(vc4)
-.save @n.xdac.xsmf.nsg13_hv_pmos[ids] @n.xdac.xsm0.nsg13_hv_pmos[ids] @n.xdac.xsm1.nsg13_hv_pmos[ids]
-.save @n.xdac.xsm2.nsg13_hv_pmos[ids] @n.xdac.xsm3.nsg13_hv_pmos[ids] @n.xdac.xsm4.nsg13_hv_pmos[ids]
-.save @n.xdac.xsrf.nsg13_hv_pmos[ids] @n.xdac.xsr0.nsg13_hv_pmos[ids] @n.xdac.xsr1.nsg13_hv_pmos[ids]
-.save @n.xdac.xsr2.nsg13_hv_pmos[ids] @n.xdac.xsr3.nsg13_hv_pmos[ids] @n.xdac.xsr4.nsg13_hv_pmos[ids]
+* comparator on vref and vsense
+* its clock is held low, so that it loads both nodes without kicking them during the settling tail
+vclock clocksource 0 dc 0
+rclock clocksource clk 50
+xcomparator vref vsense clk cmp vddl 0 strongarm
+ccmp cmp 0 3f
 
 .control
+* probes into the core
+set cell1_probe = "@q.xcore.xg1_xq1.qnpn13g2"
+set cell2_probe = "@q.xcore.xg2_xq1.qnpn13g2"
+set cell3_probe = "@q.xcore.xg3_xq1.qnpn13g2"
+set cell4_probe = "@q.xcore.xg4_xq1.qnpn13g2"
+set cascode1_probe = "@q.xcore.xg1_xq2.qnpn13g2"
+set cascode2_probe = "@q.xcore.xg2_xq2.qnpn13g2"
+set cascode3_probe = "@q.xcore.xg3_xq2.qnpn13g2"
+set cascode4_probe = "@q.xcore.xg4_xq2.qnpn13g2"
+
+save v(vb1) v(vsense) v(vref) v(vcas) v(vcc_div) v(vcc_dac) v(xdac.mainf) v(xdac.replf) i(vdiv)
+save {$cell1_probe}[ic] {$cell2_probe}[ic] {$cell3_probe}[ic] {$cell4_probe}[ic]
+save {$cell1_probe}[ib] {$cell2_probe}[ib] {$cell3_probe}[ib] {$cell4_probe}[ib]
+save {$cascode1_probe}[ib] {$cascode2_probe}[ib] {$cascode3_probe}[ib] {$cascode4_probe}[ib]
+save @n.xdac.xsmf.nsg13_hv_pmos[ids] @n.xdac.xsm0.nsg13_hv_pmos[ids] @n.xdac.xsm1.nsg13_hv_pmos[ids]
+save @n.xdac.xsm2.nsg13_hv_pmos[ids] @n.xdac.xsm3.nsg13_hv_pmos[ids] @n.xdac.xsm4.nsg13_hv_pmos[ids]
+save @n.xdac.xsrf.nsg13_hv_pmos[ids] @n.xdac.xsr0.nsg13_hv_pmos[ids] @n.xdac.xsr1.nsg13_hv_pmos[ids]
+save @n.xdac.xsr2.nsg13_hv_pmos[ids] @n.xdac.xsr3.nsg13_hv_pmos[ids] @n.xdac.xsr4.nsg13_hv_pmos[ids]
+
 * the level shifters are latches, so every figure comes from the transient
 tran 1n 9u 0 5n
 
 * output currents, summed over the switches
 let imain = @n.xdac.xsmf.nsg13_hv_pmos[ids] + @n.xdac.xsm0.nsg13_hv_pmos[ids] + @n.xdac.xsm1.nsg13_hv_pmos[ids] + @n.xdac.xsm2.nsg13_hv_pmos[ids] + @n.xdac.xsm3.nsg13_hv_pmos[ids] + @n.xdac.xsm4.nsg13_hv_pmos[ids]
 let ireplica = @n.xdac.xsrf.nsg13_hv_pmos[ids] + @n.xdac.xsr0.nsg13_hv_pmos[ids] + @n.xdac.xsr1.nsg13_hv_pmos[ids] + @n.xdac.xsr2.nsg13_hv_pmos[ids] + @n.xdac.xsr3.nsg13_hv_pmos[ids] + @n.xdac.xsr4.nsg13_hv_pmos[ids]
-let icell1 = i(vc1)
-let icell2 = i(vc2)
-let icell3 = i(vc3)
-let icell4 = i(vc4)
-let ibaseline = i(vbaseline)
+let icell1 = {$cell1_probe}[ic]
+let icell2 = {$cell2_probe}[ic]
+let icell3 = {$cell3_probe}[ic]
+let icell4 = {$cell4_probe}[ic]
+let ibaseline = {$cell1_probe}[ib] + {$cell2_probe}[ib] + {$cell3_probe}[ib] + {$cell4_probe}[ib]
+let icascode_base = {$cascode1_probe}[ib] + {$cascode2_probe}[ib] + {$cascode3_probe}[ib] + {$cascode4_probe}[ib]
 let idivider = -i(vdiv)
-let icascode_base = 12m + i(vcascode)
 let vsd_main = v(vcc_dac) - v(xdac.mainf)
 let vsd_replica = v(vcc_dac) - v(xdac.replf)
 

@@ -2,35 +2,34 @@ leyra-span input 1-dB compression at 6.5 GHz after the trim search
 .include harness.sp
 .func emf(dbm) {2*sqrt(0.1*pow(10, dbm/10))}
 
-* 50 ohm source whose EMF steps 1 dB every 3 ns from -30 to -4 dBm available
+* 50 ohm source whose EMF steps from -30 to +4 dBm available, 3 dB apart where the gain is flat,
+* 1 dB apart from -13 to 0 dBm, and 2 dB apart above to show the compression past the 1 dB point
+* from -9 dBm the rectified cell current moves vcas and the HBTs' temperature for several ns, so
+* those steps last 3.5 ns and are read over their last periods, which come within 0.02 dB of a
+* tone held for 30 ns at the 1 dB point (ff, wcs passives, 85 C, 2.625 V)
 venvelope envelope 0 dc 0 pwl(
 + 0n {emf(-30)} 2.98n {emf(-30)}
-+ 3n {emf(-29)} 5.98n {emf(-29)}
-+ 6n {emf(-28)} 8.98n {emf(-28)}
-+ 9n {emf(-27)} 11.98n {emf(-27)}
-+ 12n {emf(-26)} 14.98n {emf(-26)}
-+ 15n {emf(-25)} 17.98n {emf(-25)}
-+ 18n {emf(-24)} 20.98n {emf(-24)}
-+ 21n {emf(-23)} 23.98n {emf(-23)}
-+ 24n {emf(-22)} 26.98n {emf(-22)}
-+ 27n {emf(-21)} 29.98n {emf(-21)}
-+ 30n {emf(-20)} 32.98n {emf(-20)}
-+ 33n {emf(-19)} 35.98n {emf(-19)}
-+ 36n {emf(-18)} 38.98n {emf(-18)}
-+ 39n {emf(-17)} 41.98n {emf(-17)}
-+ 42n {emf(-16)} 44.98n {emf(-16)}
-+ 45n {emf(-15)} 47.98n {emf(-15)}
-+ 48n {emf(-14)} 50.98n {emf(-14)}
-+ 51n {emf(-13)} 53.98n {emf(-13)}
-+ 54n {emf(-12)} 56.98n {emf(-12)}
-+ 57n {emf(-11)} 59.98n {emf(-11)}
-+ 60n {emf(-10)} 62.98n {emf(-10)}
-+ 63n {emf(-9)} 65.98n {emf(-9)}
-+ 66n {emf(-8)} 68.98n {emf(-8)}
-+ 69n {emf(-7)} 71.98n {emf(-7)}
-+ 72n {emf(-6)} 74.98n {emf(-6)}
-+ 75n {emf(-5)} 77.98n {emf(-5)}
-+ 78n {emf(-4)} 80.98n {emf(-4)} )
++ 3n {emf(-27)} 5.98n {emf(-27)}
++ 6n {emf(-24)} 8.98n {emf(-24)}
++ 9n {emf(-21)} 11.98n {emf(-21)}
++ 12n {emf(-18)} 14.98n {emf(-18)}
++ 15n {emf(-15)} 17.98n {emf(-15)}
++ 18n {emf(-13)} 20.98n {emf(-13)}
++ 21n {emf(-12)} 23.98n {emf(-12)}
++ 24n {emf(-11)} 26.98n {emf(-11)}
++ 27n {emf(-10)} 29.98n {emf(-10)}
++ 30n {emf(-9)} 33.48n {emf(-9)}
++ 33.5n {emf(-8)} 36.98n {emf(-8)}
++ 37n {emf(-7)} 40.48n {emf(-7)}
++ 40.5n {emf(-6)} 43.98n {emf(-6)}
++ 44n {emf(-5)} 47.48n {emf(-5)}
++ 47.5n {emf(-4)} 50.98n {emf(-4)}
++ 51n {emf(-3)} 54.48n {emf(-3)}
++ 54.5n {emf(-2)} 57.98n {emf(-2)}
++ 58n {emf(-1)} 61.48n {emf(-1)}
++ 61.5n {emf(0)} 64.98n {emf(0)}
++ 65n {emf(2)} 68.48n {emf(2)}
++ 68.5n {emf(4)} 71.98n {emf(4)} )
 bsignal source 0 v = {trim_hold < 0 ? 0 : 1} * v(envelope) * sin(2*pi*6.5e9*time)
 rsource source rfin 50
 rload rfout 0 50
@@ -39,7 +38,7 @@ rload rfout 0 50
 
 .control
 save v(envelope) v(rfout)
-tran 2p 81n 0 4p
+tran 2p 72n 0 4p
 wrdata p1db.dat v(envelope) v(rfout)
 .endc
 .end

@@ -5,15 +5,11 @@ leyra-span trim search with mismatch, read inside the search transient
 rsource rfin 0 50
 rload rfout 0 50
 
-.control
-save @n.xtop.xdac.xladder1.xsense1.nr1[ibody]
-.endc
-
 .include trim_search.sp
 
 .control
 * replica current in the top segment of rsense, at reset code 13 and after the search
-let replica = -@n.xtop.xdac.xladder1.xsense1.nr1[ibody]
+let replica = -{$replica_probe}[ibody]
 meas tran replica_reset find replica at=450n
 meas tran replica_trimmed find replica at=3.1u
 let untrimmed_pct = 100*(replica_reset - 100u)/100u

@@ -92,17 +92,31 @@ xr4 repl4 vbp vcc vcc sg13_hv_pmos w=32u l=2u ng=32 as=6.38p ad=6.08p ps=46.76u 
 xsr4 vsense gate4 repl4 vcc sg13_hv_pmos w=16u l=0.5u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
 
 * bias npn
-* Nx=2 is a quarter of the cell's Nx=8 input device
-* four of the cell's own 9 ohm degeneration segments in series, so the mirror tracks over corners
-xqbias vb1 vb1 ebias vss npn13G2 Nx=2
-xrdeg1 ebias deg1 vss rppd w=22u l=0.5u b=0
-xrdeg2 deg1 deg2 vss rppd w=22u l=0.5u b=0
-xrdeg3 deg2 deg3 vss rppd w=22u l=0.5u b=0
-xrdeg4 deg3 vss vss rppd w=22u l=0.5u b=0
+* two Nx=1 devices, each an eighth of the cell's Nx=8 input device
+* the kit draws Is apart for each device whatever its Nx, and two draws spread the cells sqrt(2) less than one Nx=2
+* eight of the cell's own 9 ohm degeneration segments under each, so the mirror tracks over corners
+xqbias1 vb1 vb1 ebias vss npn13G2 Nx=1
+xrdeg11 ebias deg11 vss rppd w=22u l=0.5u b=0
+xrdeg12 deg11 deg12 vss rppd w=22u l=0.5u b=0
+xrdeg13 deg12 deg13 vss rppd w=22u l=0.5u b=0
+xrdeg14 deg13 deg14 vss rppd w=22u l=0.5u b=0
+xrdeg15 deg14 deg15 vss rppd w=22u l=0.5u b=0
+xrdeg16 deg15 deg16 vss rppd w=22u l=0.5u b=0
+xrdeg17 deg16 deg17 vss rppd w=22u l=0.5u b=0
+xrdeg18 deg17 vss vss rppd w=22u l=0.5u b=0
+xqbias2 vb1 vb1 ebias2 vss npn13G2 Nx=1
+xrdeg21 ebias2 deg21 vss rppd w=22u l=0.5u b=0
+xrdeg22 deg21 deg22 vss rppd w=22u l=0.5u b=0
+xrdeg23 deg22 deg23 vss rppd w=22u l=0.5u b=0
+xrdeg24 deg23 deg24 vss rppd w=22u l=0.5u b=0
+xrdeg25 deg24 deg25 vss rppd w=22u l=0.5u b=0
+xrdeg26 deg25 deg26 vss rppd w=22u l=0.5u b=0
+xrdeg27 deg26 deg27 vss rppd w=22u l=0.5u b=0
+xrdeg28 deg27 vss vss rppd w=22u l=0.5u b=0
 
 * rref and rsense
 * rref is the extra segment plus 80 in the ladder, rsense the other 80
-* one more unit segment between the pin and vref keeps the bench's pin capacitance off the comparator
+* one unit segment from the pin to vref, outside rref; at 87.5 ohm it leaves the pin's capacitance on vref
 xstop iref vref vss rppd w=4u l=1.07u b=0
 xladder1 vref ladref1 vsense ladsense1 vss sense_ladder
 xladder2 ladref1 ladref2 ladsense1 ladsense2 vss sense_ladder
@@ -121,6 +135,7 @@ xw3 vsense vss cparasitic c=10f
 xw4 vref vss cparasitic c=10f
 xw5 iref vss cparasitic c=5f
 xw6 ebias vss cparasitic c=2f
+xw25 ebias2 vss cparasitic c=2f
 xw7 mainf vss cparasitic c=10f
 xw8 main0 vss cparasitic c=2f
 xw9 main1 vss cparasitic c=3f

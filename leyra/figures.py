@@ -16,7 +16,8 @@ from . import compression, noise, twoport
 from .readers import MeasurementError, wrdata
 
 TONE_HZ = 6.5e9
-SETTLE_PERIODS = 10
+SETTLE_PERIODS = 6
+READ_PERIODS = 12
 SYSTEM_PERIODS = 16
 
 
@@ -54,14 +55,19 @@ def steps(time, envelope):
 
 
 def p1db(folder):
+    """Input P1dB from a staircase of tone powers, each step read over its last periods.
+
+    The bias network lags the rectified current of a large step, so the tone is read where the
+    step ends rather than where it begins.
+    """
     time, (envelope, output) = wrdata(folder / "p1db.dat", 2)
     input_dbm, output_dbm = [], []
     for start, stop, emf in steps(time, envelope):
-        settled = start + SETTLE_PERIODS / TONE_HZ
-        if stop - settled < 5 / TONE_HZ:
+        if stop - start < (SETTLE_PERIODS + READ_PERIODS) / TONE_HZ:
             raise MeasurementError(f"the step at {start:.4g} s is too short to settle and measure")
+        read_from = stop - READ_PERIODS / TONE_HZ
         input_dbm.append(compression.dbm(emf / 2))
-        output_dbm.append(compression.dbm(compression.tone(time, output, TONE_HZ, settled, stop)))
+        output_dbm.append(compression.dbm(compression.tone(time, output, TONE_HZ, read_from, stop)))
     if len(input_dbm) < 5:
         raise MeasurementError(f"only {len(input_dbm)} power steps were found in p1db.dat")
     order = np.argsort(input_dbm)

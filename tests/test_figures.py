@@ -47,31 +47,67 @@ def test_unknown_bench_fails():
     assert figures.main(["gain"]) == 2
 
 
-def staircase(levels, gain_of, step=3e-9, rate=400e9):
+def staircase(levels, gain_of, step=3e-9, rate=400e9, lag=0.0):
+    """A tone whose EMF steps through levels, keeping the gain of the step before for lag seconds."""
     time = np.arange(0, step * len(levels), 1 / rate)
     index = np.minimum((time // step).astype(int), len(levels) - 1)
     emf = np.array(levels)[index]
-    gain = np.array([gain_of(level) for level in levels])[index]
+    gains = np.array([gain_of(level) for level in levels])
+    lagging = (time - index * step < lag) & (index > 0)
+    gain = np.where(lagging, gains[np.maximum(index - 1, 0)], gains[index])
     output = emf / 2 * gain * np.sin(2 * np.pi * figures.TONE_HZ * time)
     return time, emf, output
 
 
-def test_p1db_from_staircase(tmp_path):
+def write_staircase(path, time, emf, output):
+    rows = [f"{t:.12e} {e:.9e} {t:.12e} {o:.9e}" for t, e, o in zip(time, emf, output)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def knee_at(power_dbm):
+    """Gain of 12 dB that falls 0.5 dB for each dB above the knee, so P1dB is 2 dB above it."""
     from leyra.compression import emf_for_dbm
-    powers = np.arange(-30.0, -5.0, 1.0)
-    levels = [emf_for_dbm(p) for p in powers]
-    knee = emf_for_dbm(-20.0)
+    knee = emf_for_dbm(power_dbm)
 
     def gain_of(emf):
         below = 20 * np.log10(max(emf, knee) / knee)
         return 4.0 * 10 ** (-0.5 * below / 20)
+    return gain_of
 
-    time, emf, output = staircase(levels, gain_of)
-    rows = [f"{t:.12e} {e:.9e} {t:.12e} {o:.9e}" for t, e, o in zip(time, emf, output)]
-    (tmp_path / "p1db.dat").write_text("\n".join(rows) + "\n")
+
+def test_p1db_from_staircase(tmp_path):
+    from leyra.compression import emf_for_dbm
+    levels = [emf_for_dbm(p) for p in np.arange(-30.0, -5.0, 1.0)]
+    write_staircase(tmp_path / "p1db.dat", *staircase(levels, knee_at(-20.0)))
     found = figures.p1db(tmp_path)
     assert found["ip1db_dbm"] == pytest.approx(-18.0, abs=0.05)
     assert found["gain_small_db"] == pytest.approx(20 * np.log10(4), abs=0.05)
+
+
+def test_p1db_reads_the_end_of_each_step(tmp_path):
+    # the gain of each 4 ns step holds that of the step before for 2 ns, as while the bias settles
+    from leyra.compression import emf_for_dbm
+    powers = [-30.0, -27.0, -24.0] + list(np.arange(-22.0, 5.0, 1.0))
+    levels = [emf_for_dbm(p) for p in powers]
+    write_staircase(tmp_path / "p1db.dat", *staircase(levels, knee_at(-6.0), step=4e-9, lag=2e-9))
+    found = figures.p1db(tmp_path)
+    assert found["ip1db_dbm"] == pytest.approx(-4.0, abs=0.05)
+    assert found["gain_small_db"] == pytest.approx(20 * np.log10(4), abs=0.05)
+
+
+def test_p1db_short_steps_fail(tmp_path):
+    from leyra.compression import emf_for_dbm
+    levels = [emf_for_dbm(p) for p in np.arange(-30.0, -5.0, 1.0)]
+    write_staircase(tmp_path / "p1db.dat", *staircase(levels, knee_at(-20.0), step=2e-9))
+    with pytest.raises(MeasurementError):
+        figures.p1db(tmp_path)
+
+
+def test_p1db_sweep_short_of_compression_fails(tmp_path):
+    from leyra.compression import emf_for_dbm
+    levels = [emf_for_dbm(p) for p in np.arange(-30.0, -3.0, 1.0)]
+    write_staircase(tmp_path / "p1db.dat", *staircase(levels, knee_at(-4.0)))
+    assert figures.main(["p1db", str(tmp_path)]) == 1
 
 
 def test_system_gain(tmp_path):
