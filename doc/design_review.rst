@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed once before any design work, by reviewers who had no part in it and were given only the
-requirements and the plan. Each finding below was shown with a failing case worked by hand from the PDK's model
-parameters. A second reading of the plan later added S1. The table gives the fix taken into the design and the
-test or run that now covers each finding.
+requirements and the plan. Each finding R1 to R8 was shown with a failing case worked by hand from the PDK's model
+parameters. A second reading of the plan later added S1. The first circuit was then reviewed on its schematic at
+the four corners and at the crossings of the ranges (V1 to V6), and the plan for the drawn core before it was drawn
+(W1 to W5). The table gives the fix taken into the design and the test or run that now covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +57,8 @@ test or run that now covers each finding.
        -16.5 dBm with the current held.
      - serious
      - Plant the opposite slip, a degeneration three times too large, aimed at ``s21_min``.
-     - The fault entry of that slip, not built yet: pending row ``fault_degeneration``.
+     - The fault ``degeneration_tripled`` in signoff/leyra.toml (tests/faults/degeneration_tripled.patch, rebuilt
+       by ``make layout``), which must fail ``s21_min`` in ``signoff run``.
    * - R7
      - ngspice's reset re-reads the deck, so a mismatch draw after alterparam and reset could differ from the one
        that the search trimmed.
@@ -74,6 +76,91 @@ test or run that now covers each finding.
        judges the schematic, and the core's own extracted bench has only an S21 row. 40 fF more on each collector
        node (19% of a section) could fail flatness or S22 while every row stays green.
      - serious
-     - Not built yet. Once da_core is drawn, the build must extract it from the fresh layout and the sp bench must
-       instantiate that netlist after trim, fail when it is missing, and print its source beside each figure.
-     - The pending row ``core_layout`` holds this rule until the layout exists.
+     - da_core is drawn by layout/da_core.py, and signoff/leyra.toml gives it its layout key, so every bench of
+       the whole circuit simulates its capacitance-only extraction. ``make signoff`` redraws the GDS first, and a
+       missing GDS fails every bench. signoff's note lists the blocks still simulated from their schematics, and
+       da_core is not among them.
+     - Rows ``s21_min``, ``flatness``, ``s11_max`` and ``s22_max`` in ``signoff run`` of signoff/leyra.toml; row
+       ``core_s21_min`` with drc, lvs and pex in signoff/core.toml.
+   * - V1
+     - The two 10 pF termination bypasses of da_core were 81.6 um cmim squares (6659 um2). MIM.g allows 5625 um2
+       a device and the PCell stops at 8 pF, so the core could not pass DRC as netlisted.
+     - serious
+     - Each bypass is two 5 pF instances (xcvb1a and xcvb1b, xctca and xctcb).
+     - drc of da_core in signoff/core.toml.
+   * - V2
+     - The p1db staircase ended at -4 dBm. At ff with bcs HBTs and wcs passives, 85 C and 2.625 V the gain had
+       fallen only 0.995 dB there, so ``ip1db`` went unmeasured.
+     - serious
+     - The staircase runs to +4 dBm, with 3.5 ns steps above -9 dBm read over their last 12 periods, so that
+       the bias network has settled. Every corner run falls 2.4 dB or more by the last step.
+     - Row ``ip1db`` at the four corners; the p1db bench at the five crossings (runs/crossings_p1db.txt);
+       tests/test_figures.py (a lagging step, steps too short, a sweep short of compression).
+   * - V3
+     - After trim with mismatch the cell currents spread by -14 to +16% (sigma 7%), because the PDK draws each
+       npn13G2's Is with 10% sigma whatever its Nx. The bias device and each cell's input device took equal
+       shares. The documents claimed 3.00 mA a cell.
+     - moderate
+     - The bias device is two separate Nx = 1 devices, each with eight degeneration segments, which cuts its
+       share from 5.3% to 3.8% a sigma (cell sigma 7.5% to 6.6%). The spread is printed and stated in the README.
+     - The search transient prints ``cell_spread_pct`` and each cell's deviation, in the trim bench with 10
+       mismatch samples at each corner; row ``main`` with 5 mismatch samples at each corner.
+   * - V4
+     - With the code held, moving VCC from 2.5 V to 2.375 and 2.625 V moved the replica by -7.5/+7.6% and the
+       cells by about 8%, because the unit reference is (VCC - Vsg)/R.
+     - moderate
+     - Kept. The trim must be rerun after a supply change, as the README and datasheet say. A
+       supply-independent reference is later work.
+     - The sp bench, after its S-parameters, prints the held-code replica and cell currents at 2.375 and
+       2.625 V and their change from the corner's own supply, at every corner.
+   * - V5
+     - bias_dc stood the cells in with Nx = 4 devices, a 13.3 um Rtb and no comparator load, so it printed
+       1.95 mA a cell against 2.99 mA and settled 12 ns early.
+     - minor
+     - The DAC is loaded by the real da_core with its line inductors and choke, the real cascode_divider and
+       the real strongarm.
+     - bias_dc at tt (3.009 mA a cell at code 13) and at the five crossings (runs/crossings_bias_dc.txt).
+   * - V6
+     - The comment beside xstop claimed it kept the pin capacitance off the comparator (88 ps against a 3 to
+       6.5 ns decision), the design notes gave 300 ns of settling time where SETTLE = 3 gives 200 ns, and
+       core_sp bypassed VCAS with 5 pF where the divider has 3 pF.
+     - minor
+     - Each corrected.
+     - Reading cells/bias_dac.sp, doc/design_notes.md and benches/core_sp.sp.
+   * - W1
+     - The extraction of da_core is one flat subcircuit, and signoff rewrites a probe only where its path starts at
+       the extracted instance, so the probes ``@q.xtop.xcore.xg1.xq1...`` and ``v(xtop.xcore.xg1.mid)`` would
+       void every after-trim bench.
+     - serious
+     - Probes into the core are written in the extracted form (``@q.xtop.xcore.xg1_xq1.qnpn13g2[ic]``,
+       ``v(xtop.xcore.xg1_mid)``), checked against build/extracted/da_core.spice.
+     - Every row of signoff/leyra.toml measured on the extracted core in ``signoff run``.
+   * - W2
+     - Once drawn, the benches simulate the extraction and no longer read gain_cell.sp, so a degeneration fault
+       patched there would leave ``s21_min`` untouched, and one patched in the layout script alone would not
+       move the model.
+     - serious
+     - layout/da_core.py takes every size from cells/gain_cell.sp and cells/da_core.sp. The fault patches
+       gain_cell.sp and its entry rebuilds with ``make layout``.
+     - The fault ``degeneration_tripled``, which must fail ``s21_min`` in ``signoff run``.
+   * - W3
+     - A layout fault patched into the script is not seen without a rebuild, and a matching check inside
+       ``make layout`` would fail that build, which signoff counts as no catch.
+     - serious
+     - The matching check runs from ``make matching`` and tests/test_matching.py, never inside ``make layout``.
+       The layout fault rebuilds with ``make layout``.
+     - The fault ``line_cap_half`` in signoff/core.toml, caught by lvs; tests/test_matching.py, which alters
+       copies of the drawn GDS and must see the check fail.
+   * - W4
+     - A fault reruns its row at every corner and every sample on a share of the cores, so a slip aimed at
+       ``trim_error`` or ``main`` would take 6 to 15 minutes of CI.
+     - serious if aimed there
+     - The circuit faults are aimed at rows without samples: ``s21_min`` (sp bench) and ``vce_max`` (vce
+       bench).
+     - The time of the whole ``signoff run`` in CI.
+   * - W5
+     - The search never compares at code 0 and there is no code 32, so ending at 0 or 31 is not by itself a
+       target out of range.
+     - minor
+     - Belongs to the trim logic's status output, which is not built yet.
+     - Pending row ``logic`` until the logic bench covers its out-of-range cases.

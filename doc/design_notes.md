@@ -6,17 +6,31 @@ Each entry is a design failure met while building the circuit, with its cause an
 
 **Degeneration too large.** The first rppd degeneration was sized from its body alone (w = 15 um) and came out at 13.3 ohm instead of 9 ohm. Each rppd head adds about 35 ohm um / w, which is half the value of so short a resistor. The resistor was widened to 22 um, which gives 9.1 ohm with 3.2 ohm of it in the heads.
 
-**Gain and noise short with an Nx = 4 input device.** With Nx = 4 the core gave 9.9 dB of S21 at tt, and at ss_hot 7.8 dB of S21 and 5.7 dB of noise figure, both outside the limits. The kit's model gives an Nx = 4 device about 7.1 ohm of emitter resistance and 35 ohm of base resistance, where the budget had taken 3.6 ohm of emitter resistance. The input device became Nx = 8, which halves both, and the base-line capacitors were reduced from 178 fF to 156 fF to take its larger input capacitance (53 fF). The bias npn13G2 became Nx = 2 to stay a quarter of the input device. The cascode stays at Nx = 4, since Nx = 8 would add 9 fF to each collector node.
+**Gain and noise short with an Nx = 4 input device.** With Nx = 4 the core gave 9.9 dB of S21 at tt, and at ss_hot 7.8 dB of S21 and 5.7 dB of noise figure, both outside the limits. The kit's model gives an Nx = 4 device about 7.1 ohm of emitter resistance and 35 ohm of base resistance, where the budget had taken 3.6 ohm of emitter resistance. The input device became Nx = 8, which halves both, and the base-line capacitors were reduced from 178 fF to 156 fF to take its larger input capacitance (53 fF). The bias npn13G2 became Nx = 2 to stay a quarter of the input device (later split into two Nx = 1 devices, below). The cascode stays at Nx = 4, since Nx = 8 would add 9 fF to each collector node.
 
 **Gain tilt from the rsil terminations.** At ss_hot the terminations reach 67 ohm and lift the low-band gain by about 2 dB, while at ff_cold they fall to 37 ohm and lower it by about as much, because they set the low-frequency division on both lines. Terminations re-sized to 50 ohm at each corner flattened both corners in a trial run, which confirms the cause. The design keeps the rsil terminations, because the flatness stays within plus or minus 1.15 dB at every corner.
 
 ## Bias DAC and divider
 
-**Slow DAC settling.** With a unit reference of four units (75 uA), VSENSE took 100 ns to settle at tt and 123 ns at ss_hot. A switched branch moves its current source between triode and saturation, which kicked the reference gate by about 65 mV, and that node recovered with a time constant of about 17 ns. A 2 pF capacitor from the gate to VCC made it slower (121 ns). Doubling the reference to eight units (150 uA) brought the settling to 50 to 74 ns at the four corners, inside the 300 ns that the search allows.
+**Slow DAC settling.** With a unit reference of four units (75 uA), VSENSE took 100 ns to settle at tt and 123 ns at ss_hot. A switched branch moves its current source between triode and saturation, which kicked the reference gate by about 65 mV, and that node recovered with a time constant of about 17 ns. A 2 pF capacitor from the gate to VCC made it slower (121 ns). Doubling the reference to eight units (150 uA) brought the settling to 50 to 74 ns at the four corners, inside the two clock cycles (200 ns) that the search allows.
 
 **Reference current low.** The reference resistor was first sized for a diode source-gate voltage of 0.98 V. The diode sat at 1.04 V, so the unit current came out 4.7% low. The resistor segments were shortened until reset code 13 gave 100 uA of replica current at tt.
 
+**Bias device took half of the cell spread.** The kit draws each npn13G2's Is with 10% sigma whatever its Nx. One Nx = 2 bias device moved every cell current by 5.3% for one sigma of its area, as much as each cell's own input device (5.3%), so the trimmed cells spread with a sigma near 7%. The bias device is now two separate Nx = 1 devices, each with eight of the 9 ohm degeneration segments, which together move the cells by 3.8% a sigma. The expected cell sigma falls from 7.5% to 6.6%, and the cells carry 3.009 mA at tt in place of 3.000 mA.
+
 **Level-shifter margin.** With 4 um pull-downs the level shifter switched at 0.90 V of input (ss, -20 C, 2.625 V), only 0.18 V below the 1.08 V rail. Pull-downs of 8 um bring the switching point to 0.84 V.
+
+## Drawn core
+
+**Probes voided on the extracted core.** signoff rewrites a probe only where its path begins with the name of an extracted instance of the deck itself, so `@q.xcore.xg1.xq1.qnpn13g2[ic]` in core_sp (a device prefix comes first) and every probe under `xtop.xcore` gave "no such vector" and voided the run. The extraction is one flat subcircuit, so the probes are written in its form (`@q.xtop.xcore.xg1_xq1.qnpn13g2[ic]`, `v(xtop.xcore.xg1_mid)`).
+
+**No via on the rppd heads.** The rppd PCell's Metal1 heads are 0.30 um tall, so a Via1 with 0.06 um of enclosure did not fit. The end-cap enclosure of 0.05 um (V1.c1) does.
+
+**Via spacing in large arrays.** Via arrays larger than 3 by 3 need 0.29 um of spacing in the kit's extra rules (V1.b1 to V4.b1), not the 0.22 um minimum. The script spaces large arrays at 0.29 um.
+
+**Vias across cell boundaries.** The vss rails of abutting cells put vias closer than V1.b across the boundary. Vias stop 0.2 um short of each rail end.
+
+**Match and stability after extraction.** On the extracted core S11 rose by about 1 dB and Rollett K fell from 163 to 35 at tt (26 at ff_cold), with abs(Delta) unchanged. The DC blocks' bottom plates put about 33 fF on rfin and rfout, the line ends pb0 and pc5 carry 7 to 11 fF more than the estimate, and the wiring couples c1 to pb0 by 0.6 fF and each bk to ck by 0.35 fF. Every row holds, so the layout was kept. The line nodes carry 7.5 to 8 fF of wiring against the estimate's 3 to 7 fF, so the section capacitance moved by under 0.5 fF and the line capacitors were not resized.
 
 ## Comparator and trim logic
 
@@ -37,5 +51,9 @@ Each entry is a design failure met while building the circuit, with its cause an
 **Power-up repeated after the search.** The p1db bench first showed 78 dB of loss, because its second transient ran the supply ramp again and measured a circuit that was still powering up. The supply ramps now start at their final values once a code is held.
 
 **Analysis vectors held back.** A `save` list written for the search transient also limited what the following sp analysis kept, so the S-parameter vectors were missing. Every after-trim bench clears it with `delete all` after `reset`.
+
+**P1dB sweep ended at compression.** At ff with bcs HBTs and wcs passives, 85 C and 2.625 V, the 1 dB point lies at -4.0 dBm, exactly where the staircase ended, so ip1db went unmeasured. The sweep now runs to +4 dBm, where every corner has fallen 2.4 dB or more.
+
+**Staircase read before the bias settled.** The rectified cell current moves VCAS (3 pF and the four 1 pF cascode bypasses behind 0.8 kohm, about 6 ns) and the HBT temperature. Reading from 1.5 ns into a 3 ns step gave about 0.1 dB too little gain after a 4 dB step. Steps of 3.5 ns above -9 dBm, read over their last 12 periods, come within 0.02 dB of a tone held for 30 ns.
 
 **Time step too small in single mismatch samples.** One of ten mismatch samples of the trim bench at ss_hot stopped at 2.15 us, and one of a hundred at tt stopped at 1.1 us, each on a clock edge in the middle of the search, with "Timestep too small" (after a singular-matrix warning on the internal nodes of the rppd models). A larger transient iteration limit alone mended the first and not the second. A shunt of 1 Tohm from every node to ground (`rshunt=1e12`), a smaller gmin or the trapezoidal method mended both. The benches use `itl4=100 rshunt=1e12`, which changes no device.
