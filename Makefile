@@ -5,7 +5,7 @@ VVP := build/trim_sar.vvp
 
 .PHONY: all rtl check test signoff trim-stats plots clean
 
-all: rtl
+all: rtl layout
 	$(SIGNOFF) sim signoff/leyra.toml system --corner tt
 
 rtl: $(VVP)
@@ -71,7 +71,7 @@ matching: layout
 # the README's plot, from the tt runs of the last make check
 RUNS ?= build/signoff/leyra/spec
 plots:
-	$(PYTHON) -m leyra.plots $(RUNS)/sp/tt $(RUNS)/noise/tt doc/sp_noise_tt.png "S-parameters and noise figure after trim, schematic, tt"
+	$(PYTHON) -m leyra.plots $(RUNS)/sp/tt $(RUNS)/noise/tt doc/sp_noise_tt.png "S-parameters and noise figure after trim, extracted core, tt"
 
 clean:
 	rm -rf build

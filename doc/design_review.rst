@@ -119,7 +119,8 @@ the four corners and at the crossings of the ranges (V1 to V6), and the plan for
      - minor
      - The DAC is loaded by the real da_core with its line inductors and choke, the real cascode_divider and
        the real strongarm.
-     - bias_dc at tt (3.009 mA a cell at code 13) and at the five crossings (runs/crossings_bias_dc.txt).
+     - bias_dc at tt (3.009 mA a cell at code 13, run on the schematic core) and at the five crossings on the
+       extracted core (runs/crossings_bias_dc.txt).
    * - V6
      - The comment beside xstop claimed it kept the pin capacitance off the comparator (88 ps against a 3 to
        6.5 ns decision), the design notes gave 300 ns of settling time where SETTLE = 3 gives 200 ns, and
@@ -157,10 +158,18 @@ the four corners and at the crossings of the ranges (V1 to V6), and the plan for
      - serious if aimed there
      - The circuit faults are aimed at rows without samples: ``s21_min`` (sp bench) and ``vce_max`` (vce
        bench).
-     - The time of the whole ``signoff run`` in CI.
+     - The time of the whole CI: 10 minutes on 8 cores for the fresh clone of bed5284, faults included
+       (47 s for the two circuit faults).
    * - W5
      - The search never compares at code 0 and there is no code 32, so ending at 0 or 31 is not by itself a
        target out of range.
      - minor
      - Belongs to the trim logic's status output, which is not built yet.
      - Pending row ``logic`` until the logic bench covers its out-of-range cases.
+   * - P1
+     - The planned circuit fault "cascode-base bypass left off one cell" fails no row: a trial left Rollett K at
+       64, because the divider's own bypass still holds the cascode bases.
+     - minor
+     - Replaced by another slip a designer could make: the cascode divider tapped one segment too close to VCC
+       (k = 0.90), which lifts the input devices to 1.51 V at tt and 1.53 V at ss_hot at 2.625 V.
+     - The fault ``divider_tap_high`` in signoff/leyra.toml, which must fail ``vce_max`` in ``signoff run``.

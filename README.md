@@ -21,30 +21,56 @@ Cell Gk joins the base-line node bk and the collector-line node ck. The reverse 
 
 ## Results
 
-Every figure below comes from the schematic (estimated wire loads, junction areas on every MOS), with the trim search run by the real comparator and the trim logic in the same ngspice session. None comes from an extracted layout or from a model yet. The figures were printed by `signoff sim signoff/leyra.toml BENCH` on 2026-12-21 at the corners of the locked limits. `make check` on a fresh clone (`signoff run`, whole) gave the same figures on the same day, and CI reruns every row. The plot below comes from the tt runs of the sp and noise benches and was drawn by `python3 -m leyra.plots` (`make plots` redraws it from the last `make check`).
+Every figure below comes from `make check` (`signoff run`, whole) on a fresh clone of commit bed5284 on 2026-12-22, which later commits change only in their documents. The rows on the whole circuit simulate the drawn core from its capacitance-only extraction, with the trim search run by the real comparator, DAC and trim logic in the same ngspice session. The other blocks (cascode_divider, bias_dac, strongarm and the logic's output cells) are still schematics with estimated wire loads and junction areas on every MOS, so signoff prints these rows as met "on the schematic". The plot comes from the tt runs of the sp and noise benches of that run, drawn by `make plots`.
 
 ![S-parameters and noise figure at tt](doc/sp_noise_tt.png)
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| S21, lowest in band (s21_min) | at least 8 dB | 11.38 | 9.31 | 10.73 | 12.28 | schematic |
-| flatness, plus or minus | at most 1.5 dB | 0.39 | 1.14 | 0.43 | 1.03 | schematic |
-| S11, highest in band | at most -7 dB | -17.6 | -11.5 | -17.6 | -13.5 | schematic |
-| S22, highest in band | at most -7 dB | -17.2 | -11.3 | -17.3 | -13.3 | schematic |
-| Rollett K, lowest 0.1 to 30 GHz | above 1 | 163 | 182 | 167 | 138 | schematic |
-| abs(Delta), highest 0.1 to 30 GHz | below 1 | 0.917 | 0.902 | 0.908 | 0.933 | schematic |
-| noise figure, highest in band | at most 5.5 dB | 4.32 | 4.76 | 4.14 | 3.98 | schematic, .noise |
-| input P1dB at 6.5 GHz | at least -18 dBm | -6.6 | -5.4 | -7.6 | -8.1 | schematic |
-| peak Vce of any HBT at 2.625 V, -18 dBm | at most 1.5 V | 1.379 | 1.390 | 1.381 | 1.395 | schematic |
-| trimmed replica error, worst of 10 mismatch samples | at most 5 % | 2.40 | 1.84 | 1.87 | 1.19 | schematic with trim logic |
-| supply power after trim (tt only) | at most 45 mW | 33.5 | | | | schematic |
-| whole circuit, gain at -30 dBm (main_tt at tt, main) | at least 8 dB | 12.00 | 9.46 | 11.36 | 14.08 | schematic with trim logic |
+| S21, lowest in band (s21_min) | at least 8 dB | 11.27 | 9.25 | 10.64 | 12.26 | extracted core |
+| flatness, plus or minus | at most 1.5 dB | 0.41 | 1.12 | 0.45 | 0.92 | extracted core |
+| S11, highest in band | at most -7 dB | -16.5 | -11.1 | -16.6 | -12.3 | extracted core |
+| S22, highest in band | at most -7 dB | -16.3 | -10.9 | -16.4 | -12.1 | extracted core |
+| Rollett K, lowest 0.1 to 30 GHz | above 1 | 34.7 | 43.0 | 38.9 | 26.0 | extracted core |
+| abs(Delta), highest 0.1 to 30 GHz | below 1 | 0.917 | 0.902 | 0.908 | 0.932 | extracted core |
+| noise figure, highest in band | at most 5.5 dB | 4.30 | 4.75 | 4.13 | 3.95 | extracted core, .noise |
+| input P1dB at 6.5 GHz | at least -18 dBm | -6.4 | -5.3 | -7.4 | -7.9 | extracted core |
+| peak Vce of any HBT at 2.625 V, -18 dBm | at most 1.5 V | 1.379 | 1.390 | 1.378 | 1.389 | extracted core |
+| trimmed replica error, worst of 10 mismatch samples | at most 5 % | 1.16 | 1.17 | 1.39 | 0.54 | extracted core with trim logic |
+| supply power after trim (tt only) | at most 45 mW | 33.6 | | | | extracted core |
+| whole circuit, gain at -30 dBm, main_tt (tt) | at least 8 dB | 11.91 | | | | extracted core with trim logic |
+| whole circuit, gain at -30 dBm, worst of 5 mismatch samples (main) | at least 8 dB | 11.53 | 9.08 | 10.93 | 13.56 | extracted core with trim logic |
+| core alone, S21 lowest in band (signoff/core.toml) | at least 8 dB | 11.25 | 9.27 | 10.63 | 12.25 | extracted core, ideal bias |
 | model against transistors, S21 at 6.5 GHz | at most 0.5 dB | pending | | | | no model yet |
 | logic bench, reset test, flow | no failure, no negative slack | pending | | | | not built yet |
-| S21 stretch | at least 10 dB | 11.38 | 9.31 | 10.73 | 12.28 | schematic, printed only |
+| S21 stretch | at least 10 dB | 11.27 | 9.25 | 10.64 | 12.26 | extracted core, printed only |
 | IIP3 stretch | at least -10 dBm | pending | | | | no model yet |
 
-The untrimmed error of the replica current at reset code 13 spans -19.3 to +22.5% over the four corners with mismatch (within 1.2% at tt in 100 samples), and the search brings every sample within 2.4%. After trim each cell carries 3.00 mA at tt, 2.79 mA at ss_hot, 2.93 mA at ss_cold and 3.12 mA at ff_cold (sp bench). The power figure holds both rails with the comparator still clocked. The trim logic runs in Icarus, so its own VDDL current is not in the figure, while the kit buffers on its outputs are.
+The drawn core passes the PDK's DRC, matches its netlist in LVS (40 devices, 21 ports) and carries 346 fF of extracted wiring. The three planted faults are caught in the same run: the degeneration drawn three times too large fails s21_min, the cascode divider tapped one segment high fails vce_max, and a line capacitor drawn at half size fails lvs of the core.
+
+Before trim, the replica current at reset code 13 lies between -19.5% and +21.8% of target over the four corners with mismatch, and the search brings every sample within 1.4%. After trim the cells carry 3.01 mA at tt, 2.80 mA at ss_hot, 2.94 mA at ss_cold and 3.14 mA at ff_cold without mismatch (sp bench). With mismatch the four cell currents of one die spread, because the PDK draws the Is of every npn13G2 with 10% sigma whatever its size, and the trim sees only the DAC's replica. In the 40 trimmed samples of the trim bench the cell currents lay between -15.9% and +18.7% of 3 mA, with a sigma of 6.0 to 6.7% at each corner, and the worst of 20 samples of the main row still gains 9.08 dB at ss_hot.
+
+The trimmed current follows VCC, because the DAC's unit reference is (VCC - Vsg)/R, so the trim must be rerun after a supply change. With the code held after a trim at 2.5 V, the cell currents move by -8.2% at 2.375 V and +8.5% at 2.625 V (replica -7.6% and +7.6%). A code trimmed at 2.375 V and held at 2.625 V leaves the cells 17.4% high at ss_hot, and one trimmed at 2.625 V and held at 2.375 V leaves them 15.6% low at ff_cold (sp bench, which prints these figures at every corner). The power figure holds both rails with the comparator still clocked. The trim logic runs in Icarus, so its own VDDL current is not in the figure, while the kit buffers on its outputs are.
+
+## Layout
+
+![da_core layout](doc/da_core_layout.png)
+
+da_core is drawn by layout/da_core.py from the PDK's PCells, with every size read from cells/gain_cell.sp and cells/da_core.sp. The four gain cells are translated copies of one cell at a pitch of 73.35 um, each with its base-line capacitor beside it, the terminations and their 10 pF bypasses below the cells and the DC blocks with the m-derived arms at the two ends. The core measures 413 by 90 um. The line inductors and the choke are not drawn, so every line node is a labelled port. Each line node carries 7.5 to 8 fF of extracted wiring, which leaves the section capacitance within 0.5 fF of the schematic's 212 fF. `make matching` checks that the four cells are identical in devices, sizes and placement relative to their line nodes.
+
+## Corners and crossings
+
+Besides the four locked corners, `make crossings` runs each block's shortest bench (sp, trim with 3 mismatch samples, vce, p1db, bias_dc and comparator) at five crossings of the specification's ranges, from signoff/crossings/crossings.toml, which `make check` does not read. Its records are kept in runs/crossings_BENCH.txt. The run of 2026-12-22 (extracted core, sources equal to commit bed5284) passed every bench at every crossing:
+
+| Crossing | s21_min (dB) | S11 (dB) | ip1db (dBm) | vce_max (V) | trim error, worst of 3 (%) |
+|---|---|---|---|---|---|
+| ss_cold_high (ss, wcs, -20 C, 2.625 V) | 10.69 | -16.7 | -7.3 | 1.378 | 1.65 |
+| ss_hot_high (ss, wcs, 85 C, 2.625 V) | 9.36 | -11.1 | -5.3 | 1.390 | 0.95 |
+| ff_hot_low (ff, bcs, 85 C, 2.375 V) | 11.73 | -16.3 | -3.8 | 1.444 | 0.44 |
+| ss_fast_passives (ss, hbt wcs, res and cap bcs, -20 C, 2.375 V) | 11.09 | -13.2 | -8.2 | 1.399 | 1.39 |
+| ff_slow_passives (ff, hbt bcs, res and cap wcs, 85 C, 2.625 V) | 10.49 | -11.3 | -3.9 | 1.438 | 0.43 |
+
+The tightest headroom is at 85 C with fast HBTs, where the input device reaches 1.444 V. No locked corner combines the two, so this crossing is covered only by the crossings run. The comparator decides plus and minus 1 mV correctly at every crossing.
 
 ## Tools
 
@@ -54,24 +80,38 @@ The untrimmed error of the replica current at reset code 13 spans -19.3 to +22.5
 | ngspice 45 with the PDK's OSDI models | every bench |
 | Icarus Verilog 13 | the trim logic, through ngspice's d_cosim |
 | Python 3.11 with numpy and pytest | the measurement code in leyra/ and its tests |
+| KLayout 0.30 with the PDK's PCells ($PYTHON_EXE), and the klayout module from PyPI | layout/da_core.py, and the matching check in leyra/matching.py |
+| Magic and Netgen | extraction and LVS of the core, run by signoff |
+| matplotlib | `make plots` only |
 
 Two commands set the project up and check it:
 
-    make          # builds the trim logic and runs the whole circuit at the typical corner
+    make          # builds the trim logic, draws the core and runs the whole circuit at the typical corner
     make check    # builds from source, runs signoff run on every configuration in signoff/, and the tests
 
-`make trim-stats` runs the trim search with 100 mismatch samples at tt and keeps signoff's output in runs/trim_100_tt.txt. Its run on 2026-12-21 (schematic) left every sample within 2.4% of target, with a trimmed error of -0.03% mean and 0.69% sigma, against -0.27% mean and 0.37% sigma at reset code 13. signoff printed the range and sigma, and the means were read from the hundred run logs.
+| Target | Product |
+|---|---|
+| `make layout` | build/gds/da_core.gds and doc/da_core_layout.png, drawn afresh from the cell netlists |
+| `make matching` | the matching check of the four gain cells on the drawn GDS |
+| `make crossings` | every block's shortest bench at the five crossings, kept in runs/ |
+| `make trim-stats` | the trim search with 100 mismatch samples at tt, kept in runs/trim_100_tt.txt |
+| `make plots` | doc/sp_noise_tt.png from the tt runs of the last `make check` |
+
+The run of `make trim-stats` in runs/ was made on 2026-12-21 on the first circuit (schematic, before the core was drawn and the bias device was split). It left every sample within 2.4% of target, with a trimmed error of -0.03% mean and 0.69% sigma, against -0.27% mean and 0.37% sigma at reset code 13. signoff printed the range and sigma, and the means were read from the hundred run logs. It has not been rerun on the drawn core.
 
 ## Layout of the project
 
 | Path | Content |
 |---|---|
 | cells/ | one block a file: gain_cell, da_core, line_inductors, cascode_divider, bias_dac, strongarm, the logic's SPICE view trim_sar, and the top netlist leyra_span |
+| layout/ | da_core.py, the layout script of the drawn core |
 | rtl/ | trim_sar.sv and its wrapper for d_cosim |
-| benches/ | the ngspice decks, one a bench: harness.sp holds the supplies, clock, reset and reference current of the macro, trim_search.sp the search transient that every bench but core_sp, bias_dc and comparator runs, and trim_first.sp that search followed by the hold of its code. core_sp, bias_dc and comparator are block benches for design work, run with `signoff sim`, and no row uses them. |
-| leyra/ | measurement code for the figures that a deck cannot print: band figures, Rollett K and abs(Delta), noise figure, P1dB and gain from transient records |
-| signoff/ | leyra.toml, the locked leyra.limits.toml, and pending, the list of open items |
-| doc/ | design_review.rst (review findings and what covers them), design_notes.md (design failures, cause and fix) |
+| benches/ | the ngspice decks, one a bench: harness.sp holds the supplies, clock, reset and reference current of the macro, trim_search.sp the search transient that every bench but core_sp, bias_dc and comparator runs, and trim_first.sp that search followed by the hold of its code. core_sp simulates the extracted core alone for signoff/core.toml. bias_dc and comparator are block benches for design work and the crossings, run with `signoff sim`, and no row uses them. |
+| leyra/ | measurement code for the figures that a deck cannot print: band figures, Rollett K and abs(Delta), noise figure, P1dB and gain from transient records, and the matching check of the drawn core |
+| signoff/ | leyra.toml (the whole circuit, kind models), core.toml (the drawn core alone, kind analog), their locked limits, crossings/crossings.toml, and pending, the list of open items |
+| tests/ | pytest tests of the measurement code and the matching check, and faults/, the planted faults that signoff applies to copies |
+| runs/ | records of the runs outside CI: the crossings and the trim statistics |
+| doc/ | design_review.rst (review findings and what covers them), design_notes.md (design failures, cause and fix), the plots |
 
 ## How the benches trim first
 
@@ -79,4 +119,4 @@ Every bench that is taken after trim first runs the search in a transient: the s
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part of the specification that is not built yet. The Verilog-A model, the logic's own bench and its OpenROAD flow, the drawn and extracted core, the four planted faults, and the runs at the crossings of the corner ranges are not built yet. Until the core is drawn, the rows that the specification takes on the extracted core are judged on the schematic.
+signoff/pending lists every row that is not met and every part of the specification that is not built yet. The Verilog-A model, the logic's own bench, its status output and its OpenROAD flow, and the planted logic fault are not built yet. The stretch row s21_min_stretch is missed at ss_hot (9.25 dB against 10 dB) and gates nothing.
