@@ -21,7 +21,7 @@ Cell Gk joins the base-line node bk and the collector-line node ck. The reverse 
 
 ## Results
 
-Every figure below comes from `make check` (`signoff run`, whole) on a fresh clone of commit bed5284 on 2026-12-22, which later commits change only in their documents. The rows on the whole circuit simulate the drawn core from its capacitance-only extraction, with the trim search run by the real comparator, DAC and trim logic in the same ngspice session. The other blocks (cascode_divider, bias_dac, strongarm and the logic's output cells) are still schematics with estimated wire loads and junction areas on every MOS, so signoff prints these rows as met "on the schematic". The plot comes from the tt runs of the sp and noise benches of that run, drawn by `make plots`.
+Every figure below comes from `make check` (`signoff run`, whole) on a fresh clone of commit bed5284 on 2026-12-22. The commit after it changes only documents, the plot and the Makefile's `all` and `plots` targets, which CI does not run. The rows on the whole circuit simulate the drawn core from its capacitance-only extraction, with the trim search run by the real comparator, DAC and trim logic in the same ngspice session. The other blocks (cascode_divider, bias_dac, strongarm and the logic's output cells) are still schematics with estimated wire loads and junction areas on every MOS, so signoff prints these rows as met "on the schematic". The plot comes from the tt runs of the sp and noise benches of that run, drawn by `make plots`.
 
 ![S-parameters and noise figure at tt](doc/sp_noise_tt.png)
 
