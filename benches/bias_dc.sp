@@ -3,6 +3,7 @@ bias_dac and cascode_divider at codes 0, 13 and 31, loaded by the core and the c
 .include ../cells/gain_cell.sp
 .include ../cells/da_core.sp
 .include ../cells/line_inductors.sp
+.include ../cells/da_lines.sp
 .include ../cells/cascode_divider.sp
 .include ../cells/bias_dac.sp
 .include ../cells/strongarm.sp
@@ -40,21 +41,7 @@ xdiv vcc_div vcas 0 cascode_divider
 
 * core between its line inductors and choke, 50 ohm on both rf pins
 xcore rfin rfout pb0 b1 b2 b3 b4 pb5 ab0 ab5 pc0 c1 c2 c3 c4 pc5 ac0 ac5 vcas vb1 0 da_core
-xlbe0 pb0 b1 line_inductor l=0.424n
-xlb1 b1 b2 line_inductor l=0.53n
-xlb2 b2 b3 line_inductor l=0.53n
-xlb3 b3 b4 line_inductor l=0.53n
-xlbe5 b4 pb5 line_inductor l=0.424n
-xlba0 ab0 0 line_inductor l=0.283n
-xlba5 ab5 0 line_inductor l=0.283n
-xlce0 pc0 c1 line_inductor l=0.424n
-xlc1 c1 c2 line_inductor l=0.53n
-xlc2 c2 c3 line_inductor l=0.53n
-xlc3 c3 c4 line_inductor l=0.53n
-xlce5 c4 pc5 line_inductor l=0.424n
-xlca0 ac0 0 line_inductor l=0.283n
-xlca5 ac5 0 line_inductor l=0.283n
-xchoke vcc_core pc0 choke
+xlines pb0 b1 b2 b3 b4 pb5 ab0 ab5 pc0 c1 c2 c3 c4 pc5 ac0 ac5 vcc_core 0 da_lines
 rsource rfin 0 50
 rload rfout 0 50
 

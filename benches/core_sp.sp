@@ -1,37 +1,20 @@
 leyra-span core s-parameters between lumped inductors
 
 .include ../cells/line_inductors.sp
+.include ../cells/da_lines.sp
 .include ../cells/gain_cell.sp
 .include ../cells/da_core.sp
 
-* supply and choke
+* supply, lines and choke
 vcc vcc 0 {vdd}
-xchoke vcc pc0 choke
-
-* base line
-xleb0 pb0 b1 line_inductor l=0.42n
-xlb12 b1 b2 line_inductor l=0.53n
-xlb23 b2 b3 line_inductor l=0.53n
-xlb34 b3 b4 line_inductor l=0.53n
-xleb5 b4 pb5 line_inductor l=0.42n
-xlab0 ab0 0 line_inductor l=0.28n
-xlab5 ab5 0 line_inductor l=0.28n
-
-* collector line
-xlec0 pc0 c1 line_inductor l=0.42n
-xlc12 c1 c2 line_inductor l=0.53n
-xlc23 c2 c3 line_inductor l=0.53n
-xlc34 c3 c4 line_inductor l=0.53n
-xlec5 c4 pc5 line_inductor l=0.42n
-xlac0 ac0 0 line_inductor l=0.28n
-xlac5 ac5 0 line_inductor l=0.28n
+xlines pb0 b1 b2 b3 b4 pb5 ab0 ab5 pc0 c1 c2 c3 c4 pc5 ac0 ac5 vcc 0 da_lines
 
 * cascode bias stand-in
 vcas vcas_src 0 {0.85*vdd}
 rcas vcas_src vcas 800
 xcvcas vcas 0 cap_cmim w=45u l=45u  $ 3 pF, as the divider's own
 
-* mirror stand-in, the bias device of bias_dac
+* mirror stand-in, a quarter of the cell's input device over four times its degeneration
 ibias vcc vb1 dc 0.75m
 rbias vcc vb1 10meg
 cbias vcc vb1 1p

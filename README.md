@@ -103,7 +103,7 @@ The run of `make trim-stats` in runs/ was made on 2026-12-21 on the first circui
 
 | Path | Content |
 |---|---|
-| cells/ | one block a file: gain_cell, da_core, line_inductors, cascode_divider, bias_dac, strongarm, the logic's SPICE view trim_sar, and the top netlist leyra_span |
+| cells/ | one block a file: gain_cell, da_core, line_inductors, da_lines (the two lumped lines and the choke), cascode_divider, bias_dac, strongarm, the logic's SPICE view trim_sar, and the top netlist leyra_span |
 | layout/ | da_core.py, the layout script of the drawn core |
 | rtl/ | trim_sar.sv and its wrapper for d_cosim |
 | benches/ | the ngspice decks, one a bench: harness.sp holds the supplies, clock, reset and reference current of the macro, trim_search.sp the search transient that every bench but core_sp, bias_dc and comparator runs, and trim_first.sp that search followed by the hold of its code. core_sp simulates the extracted core alone for signoff/core.toml. bias_dc and comparator are block benches for design work and the crossings, run with `signoff sim`, and no row uses them. |
