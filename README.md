@@ -21,7 +21,7 @@ Cell Gk joins the base-line node bk and the collector-line node ck. The reverse 
 
 ## Results
 
-Every figure below comes from `make check` (`signoff run`, whole) on a fresh clone of commit bed5284 on 2026-12-22. The commit after it changes only documents, the plot and the Makefile's `all` and `plots` targets, which CI does not run. The rows on the whole circuit simulate the drawn core from its capacitance-only extraction, with the trim search run by the real comparator, DAC and trim logic in the same ngspice session. The other blocks (cascode_divider, bias_dac, strongarm and the logic's output cells) are still schematics with estimated wire loads and junction areas on every MOS, so signoff prints these rows as met "on the schematic". The plot comes from the tt runs of the sp and noise benches of that run, drawn by `make plots`.
+Every figure below comes from `make check` (`signoff run`, whole) on a fresh clone of commit 54fc754 on 2026-12-22, which gave the same whole-circuit figures as the earlier run of bed5284. The commit after it changes only this file. The rows on the whole circuit simulate the drawn core from its capacitance-only extraction, with the trim search run by the real comparator, DAC and trim logic in the same ngspice session. The other blocks (cascode_divider, bias_dac, strongarm and the logic's output cells) are still schematics with estimated wire loads and junction areas on every MOS, so signoff prints these rows as met "on the schematic". The plot comes from the tt runs of the sp and noise benches of that run, drawn by `make plots`.
 
 ![S-parameters and noise figure at tt](doc/sp_noise_tt.png)
 
@@ -40,7 +40,7 @@ Every figure below comes from `make check` (`signoff run`, whole) on a fresh clo
 | supply power after trim (tt only) | at most 45 mW | 33.6 | | | | extracted core |
 | whole circuit, gain at -30 dBm, main_tt (tt) | at least 8 dB | 11.91 | | | | extracted core with trim logic |
 | whole circuit, gain at -30 dBm, worst of 5 mismatch samples (main) | at least 8 dB | 11.53 | 9.08 | 10.93 | 13.56 | extracted core with trim logic |
-| core alone, S21 lowest in band (signoff/core.toml) | at least 8 dB | 11.25 | 9.27 | 10.63 | 12.25 | extracted core, ideal bias |
+| core alone, S21 lowest in band (signoff/core.toml) | at least 8 dB | 11.26 | 9.27 | 10.63 | 12.26 | extracted core, ideal bias |
 | model against transistors, S21 at 6.5 GHz | at most 0.5 dB | pending | | | | no model yet |
 | logic bench, reset test, flow | no failure, no negative slack | pending | | | | not built yet |
 | S21 stretch | at least 10 dB | 11.27 | 9.25 | 10.64 | 12.26 | extracted core, printed only |
