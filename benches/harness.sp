@@ -5,6 +5,13 @@
 vcc vcc 0 dc {vdd} pwl(0 {trim_hold < 0 ? 0 : vdd} 10n {trim_hold < 0 ? 0 : vdd} 110n {vdd})
 vddl vddl 0 dc {vddl} pwl(0 {trim_hold < 0 ? 0 : vddl} 10n {trim_hold < 0 ? 0 : vddl} 110n {vddl})
 
+* With a code held the comparator clock stays low, and the operating point leaves its sr latch
+* balanced at about 0.59 V, where it draws 29 uA from vddl. A .nodeset is lost in gmin stepping,
+* so the latch output starts from a decision by .ic.
+.if (trim_hold >= 0)
+.ic v(xtop.cmp)=0
+.endif
+
 * bench reference current with its own leakage and capacitance
 iref 0 iref dc 100u
 rirefleak iref 0 10meg
@@ -19,10 +26,11 @@ vtrim trimsource 0 dc 0 pwl(0 0 500n 0 500.1n {vddl})
 rtrim trimsource trim_en 50
 
 * the macro, its logic outputs loaded by pad inputs
-xtop rfin rfout vcc vddl 0 iref clk rst_n trim_en code4 code3 code2 code1 code0 done leyra_span
+xtop rfin rfout vcc vddl 0 iref clk rst_n trim_en code4 code3 code2 code1 code0 done range_end leyra_span
 ccode4 code4 0 20f
 ccode3 code3 0 20f
 ccode2 code2 0 20f
 ccode1 code1 0 20f
 ccode0 code0 0 20f
 cdone done 0 20f
+crange_end range_end 0 20f

@@ -8,7 +8,7 @@ rload rfout 0 50
 .include trim_first.sp
 
 .control
-* both rails over 200 ns with the code held and the comparator still clocked
+* both rails over 200 ns with the code held and the comparator clock stopped
 save v(vcc) i(vcc) v(vddl) i(vddl)
 tran 1n 250n
 let vcc_power = -1000*v(vcc)*i(vcc)

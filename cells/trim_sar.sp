@@ -1,4 +1,4 @@
-.subckt trim_sar clk rst_n trim_en cmp code4 code3 code2 code1 code0 done vddl vss
+.subckt trim_sar clk rst_n trim_en cmp cmp_clk code4 code3 code2 code1 code0 done range_end vddl vss
 
 * trim_hold < 0 runs the search in Icarus through d_cosim. A bench that needs a second analysis
 * sets trim_hold to the found code with alterparam and reset, because the Icarus shim can run
@@ -9,13 +9,13 @@
 abridge_in [clk rst_n trim_en cmp] [clk_bit rst_n_bit trim_en_bit cmp_bit] trim_sar_threshold
 .model trim_sar_threshold adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p
 
-* pins_in = {clk, rst_n, trim_en, cmp}, pins_out = {done, code[4:0]}, first listed is the msb
+* pins_in = {clk, rst_n, trim_en, cmp}, pins_out = {cmp_clk, range_end, done, code[4:0]}, first listed is the msb
 acosim [clk_bit rst_n_bit trim_en_bit cmp_bit]
-+ [done_bit code4_bit code3_bit code2_bit code1_bit code0_bit] trim_sar_logic
++ [cmp_clk_bit range_end_bit done_bit code4_bit code3_bit code2_bit code1_bit code0_bit] trim_sar_logic
 .model trim_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/trim_sar.vvp"]
 
-abridge_out [done_bit code4_bit code3_bit code2_bit code1_bit code0_bit]
-+ [done_level code4_level code3_level code2_level code1_level code0_level] trim_sar_level
+abridge_out [cmp_clk_bit range_end_bit done_bit code4_bit code3_bit code2_bit code1_bit code0_bit]
++ [cmp_clk_level range_end_level done_level code4_level code3_level code2_level code1_level code0_level] trim_sar_level
 .model trim_sar_level dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=100p t_fall=100p
 
 .else
@@ -47,6 +47,14 @@ xhold0 code0_level vddl vss sg13g2_tiehi
 xhold0 code0_level vddl vss sg13g2_tielo
 .endif
 xholddone done_level vddl vss sg13g2_tiehi
+* range_end follows the held code, as after a search that ended there
+.if (trim_hold < 0.5 || trim_hold > 30.5)
+xholdend range_end_level vddl vss sg13g2_tiehi
+.else
+xholdend range_end_level vddl vss sg13g2_tielo
+.endif
+* no search runs, so the comparator clock is stopped low
+xholdclock cmp_clk_level vddl vss sg13g2_tielo
 
 .endif
 
@@ -57,6 +65,8 @@ xdrive2 code2 code2_level vddl vss sg13g2_buf_2
 xdrive1 code1 code1_level vddl vss sg13g2_buf_2
 xdrive0 code0 code0_level vddl vss sg13g2_buf_2
 xdrivedone done done_level vddl vss sg13g2_buf_2
+xdriveend range_end range_end_level vddl vss sg13g2_buf_2
+xdriveclock cmp_clk cmp_clk_level vddl vss sg13g2_buf_2
 
 * estimated wire loads
 xw1 clk vss cparasitic c=3f
@@ -69,4 +79,6 @@ xw7 code2 vss cparasitic c=5f
 xw8 code1 vss cparasitic c=5f
 xw9 code0 vss cparasitic c=5f
 xw10 done vss cparasitic c=5f
+xw11 range_end vss cparasitic c=5f
+xw12 cmp_clk vss cparasitic c=5f
 .ends trim_sar

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed once before any design work, by reviewers who had no part in it and were given only the
 requirements and the plan. Each finding R1 to R8 was shown with a failing case worked by hand from the PDK's model
 parameters. A second reading of the plan later added S1. The first circuit was then reviewed on its schematic at
-the four corners and at the crossings of the ranges (V1 to V6), and the plan for the drawn core before it was drawn
+the four corners and at the crossings of the ranges (V1 to V6, and V7 to V10 seen there for the model, logic and
+datasheet work), and the plan for the drawn core before it was drawn
 (W1 to W5). The table gives the fix taken into the design and the test or run that now covers each finding.
 
 .. list-table::
@@ -128,6 +129,33 @@ the four corners and at the crossings of the ranges (V1 to V6), and the plan for
      - minor
      - Each corrected.
      - Reading cells/bias_dac.sp, doc/design_notes.md and benches/core_sp.sp.
+   * - V7
+     - The comparator stayed clocked at 10 MHz beside the amplifier after the search had ended.
+     - minor
+     - trim_sar gates the comparator clock (``cmp_clk``) with a latch that is transparent while CLK is low and
+       an AND gate. It runs only during a search, and the held-code view ties it low.
+     - The ``logic`` bench, whose monitor checks on every CLK edge that ``cmp_clk`` runs only inside a search
+       and that each sampled decision comes from a later comparator edge than the first; the after-trim benches
+       at every corner in ``signoff run``.
+   * - V8
+     - A comparator output that is unknown during the search ended it with CODE unknown and DONE high.
+     - minor
+     - Only a clean 1 keeps a trial bit. An unknown or floating decision clears it, so the code stays known,
+       errs toward less current, and DONE rises on time.
+     - The ``logic`` bench's cases with the comparator unknown or floating for a whole search and for the MSB
+       only, and its monitor that no output is ever unknown; rows ``logic_bench`` and ``logic_reset``.
+   * - V9
+     - A search whose target lies outside the DAC's range ended at code 0 or 31 with nothing to tell it.
+     - minor
+     - The output ``range_end``, as in W5.
+     - As W5.
+   * - V10
+     - The highest RF input at which every HBT stays under 1.5 V at 2.625 V lies well below the amplifier's own
+       compression point and was stated nowhere.
+     - moderate
+     - Measured and given as an absolute maximum rating in doc/datasheet.md.
+     - ``make max-input``: a staircase of input power at 3.1, 6.5 and 10.6 GHz at each locked corner at
+       2.625 V, recorded in runs/max_input.txt.
    * - W1
      - The extraction of da_core is one flat subcircuit, and signoff rewrites a probe only where its path starts at
        the extracted instance, so the probes ``@q.xtop.xcore.xg1.xq1...`` and ``v(xtop.xcore.xg1.mid)`` would
@@ -143,7 +171,8 @@ the four corners and at the crossings of the ranges (V1 to V6), and the plan for
      - serious
      - layout/da_core.py takes every size from cells/gain_cell.sp and cells/da_core.sp. The fault patches
        gain_cell.sp and its entry rebuilds with ``make layout``.
-     - The fault ``degeneration_tripled``, which must fail ``s21_min`` in ``signoff run``.
+     - The fault ``degeneration_tripled``, which must fail ``s21_min`` in ``signoff run``; the model bench's S21
+       and IIP3 at tt with and without the patch, recorded in doc/design_notes.md.
    * - W3
      - A layout fault patched into the script is not seen without a rebuild, and a matching check inside
        ``make layout`` would fail that build, which signoff counts as no catch.
@@ -162,10 +191,15 @@ the four corners and at the crossings of the ranges (V1 to V6), and the plan for
        (47 s for the two circuit faults).
    * - W5
      - The search never compares at code 0 and there is no code 32, so ending at 0 or 31 is not by itself a
-       target out of range.
+       target out of range (a unit current 1.45 times nominal ends at code 0 with -2.1% error).
      - minor
-     - Belongs to the trim logic's status output, which is not built yet.
-     - Pending row ``logic`` until the logic bench covers its out-of-range cases.
+     - trim_sar has the output ``range_end``, documented as what it is: the search ended at code 0 or 31, and
+       the target may lie inside that end LSB or beyond it. No comparison at code 0 was added, because the top
+       end could still not be decided without a code 32, and the pin would then mean different things at its
+       two ends.
+     - The ``logic`` bench (tests/logic/trim_sar_tb.sv): targets below code 0, at 1.45 times nominal, above
+       code 31 and at codes 31, 30 and 1, with ``range_end`` checked at both ends and nowhere else; row
+       ``logic_bench``.
    * - P1
      - The planned circuit fault "cascode-base bypass left off one cell" fails no row: a trial left Rollett K at
        64, because the divider's own bypass still holds the cascode bases.

@@ -3,8 +3,10 @@ module trim_sar (
   input  logic       rst_n,
   input  logic       trim_en,
   input  logic       cmp,
+  output logic       cmp_clk,
   output logic [4:0] code,
-  output logic       done
+  output logic       done,
+  output logic       range_end
 );
 
   localparam logic [4:0] RESET_CODE = 5'd13;
@@ -15,10 +17,15 @@ module trim_sar (
   logic       enable_meta, enable_sync, enable_last;
   logic       start;
   logic       busy;
+  logic       gate_open;
   logic [4:0] trial;
+  logic [4:0] kept;
+  logic [4:0] next_code;
   logic [WAIT_WIDTH-1:0] wait_count;
 
   // trim_en synchroniser
+  // Reset clears the synchroniser, so a trim_en already high at reset release reads as a rising
+  // edge and starts a search.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       enable_meta <= 1'b0;
@@ -33,6 +40,30 @@ module trim_sar (
 
   assign start = enable_sync & ~enable_last;
 
+  // comparator clock gate
+  // The latch is transparent while clk is low, so cmp_clk starts and stops only between high
+  // phases of clk. Its first edge comes one cycle after the start edge, and the edge that takes
+  // the last decision still passes. Reset holds cmp_clk low at the gate rather than clearing the
+  // latch, because a reset inside the latch puts the reset release on a path that borrows time
+  // through the open latch.
+  always_latch begin
+    if (!clk)
+      gate_open = busy;
+  end
+
+  assign cmp_clk = clk & gate_open & rst_n;
+
+  // trial decision
+  // Only a clean 1 keeps the trial bit. An unknown or floating cmp clears it, so the code stays
+  // known, errs toward less current, and the search still ends on time.
+  always_comb begin
+    if (cmp)
+      kept = code;
+    else
+      kept = code & ~trial;
+    next_code = kept | (trial >> 1);
+  end
+
   // binary search
   // cmp is sampled SETTLE edges after the trial bit was set. It holds the decision of the
   // edge before, so the dac and sense node have had SETTLE - 1 full cycles to settle.
@@ -40,12 +71,14 @@ module trim_sar (
     if (!rst_n) begin
       code       <= RESET_CODE;
       done       <= 1'b0;
+      range_end  <= 1'b0;
       busy       <= 1'b0;
       trial      <= '0;
       wait_count <= '0;
     end else if (start) begin
       code       <= 5'b10000;
       done       <= 1'b0;
+      range_end  <= 1'b0;
       busy       <= 1'b1;
       trial      <= 5'b10000;
       wait_count <= WAIT_LOAD;
@@ -53,12 +86,15 @@ module trim_sar (
       if (wait_count != '0) begin
         wait_count <= wait_count - 1'b1;
       end else begin
-        code       <= (cmp ? code : code & ~trial) | (trial >> 1);
+        code       <= next_code;
         trial      <= trial >> 1;
         wait_count <= WAIT_LOAD;
+        // range_end marks a search that ended at code 0 or 31. Code 0 is never compared and there
+        // is no code 32, so the target may lie inside that end lsb or beyond it.
         if (trial[0]) begin
-          busy <= 1'b0;
-          done <= 1'b1;
+          busy      <= 1'b0;
+          done      <= 1'b1;
+          range_end <= (next_code == 5'd0) || (next_code == 5'd31);
         end
       end
     end

@@ -44,6 +44,20 @@ Each entry is a design failure met while building the circuit, with its cause an
 
 **Unknown clock edges in the cosimulation.** An adc_bridge input between in_low and in_high becomes unknown, and Icarus counts 0 to x to 1 on the clock as two rising edges. The bridges use one threshold at half of VDDL.
 
+**Held-code comparator left balanced.** Once the comparator clock is gated, the held-code view ties it low, and the operating point then leaves the strongarm's SR latch at 0.59 V, where it draws 29 uA from VDDL (power read 33.62 mW at tt). A `.nodeset` was lost in ngspice's dynamic gmin stepping. benches/harness.sp sets `.ic v(xtop.cmp)=0` in held mode only, which gives 3.3 nW on VDDL and 33.585 mW in all.
+
+**Reset inside the clock-gate latch.** The first gated clock cleared its latch on reset. Synthesis folded the reset into the latch's D and enable, so the reset release, which the bench places at a falling CLK edge, reached the latch just after it opened, and OpenSTA reported the path as borrowing time with a setup slack of exactly 0 at the slow corner, which hid every other path. The latch now has no reset, and the reset holds cmp_clk low at the AND gate instead. Worst setup slack then came to 48.67 ns at the slow corner.
+
+**Gated clock timed as data.** With cmp_clk constrained as an ordinary output, the flow padded the clock path to meet a hold check on it (slack 0.0001 ns at the fast corner). cmp_clk is now a generated clock in the SDC, and the comparator's decision on cmp is timed from it.
+
+**Unknown tests in Icarus.** `$isunknown` of a concatenation returned 1 for some known values in Icarus 13, so the testbench's unknown-output monitor failed on every cycle. The monitor builds the vector in a variable first, and the reset test compares each bit with 0 and 1. A reset declared as `logic rst_n = 1'b0` also gave no negedge at time 0, so the asynchronous reset acted only at the first clock edge. The testbench drives reset low at 1 ns.
+
+## Model
+
+**Two-tone level.** At -10 dBm a tone the model's IIP3 read about 1 dB lower than at -20 dBm (0.44 against 1.40 dBm at tt), while the IM3 slope was still exactly 3, because the model's nonlinearity is a pure cubic and only the fundamental had compressed. The slope check can't see this on a pure cubic. The test now runs at -30 and -20 dBm a tone and takes the intercept at -30 dBm.
+
+**Degeneration fault in the model.** The model takes its gm from the drawn cell, so tests/faults/degeneration_tripled.patch moves its figures with the transistors'. At tt (`signoff sim signoff/leyra.toml model --corner tt` on a copy of the project with the patch applied and rebuilt by `make rtl layout model`, against the same run without it), the model's S21 at 6.5 GHz fell from 11.955 to 5.750 dB (transistors 11.917 to 5.718 dB), its gm from 43.76 to 20.95 mS, and its IIP3 rose from 1.50 to 2.44 dBm. The cells carried 1.72 mA instead of 3.01 mA, since the search held code 13 while the tripled degeneration starved the mirror.
+
 ## Benches
 
 **Trim code read as a redirect.** The first after-trim benches built the code with `>` inside a `.control` let, which ngspice took as an output redirect ("ambiguous output redirect"). The comparisons use `gt` and `lt`.
@@ -57,3 +71,7 @@ Each entry is a design failure met while building the circuit, with its cause an
 **Staircase read before the bias settled.** The rectified cell current moves VCAS (3 pF and the four 1 pF cascode bypasses behind 0.8 kohm, about 6 ns) and the HBT temperature. Reading from 1.5 ns into a 3 ns step gave about 0.1 dB too little gain after a 4 dB step. Steps of 3.5 ns above -9 dBm, read over their last 12 periods, come within 0.02 dB of a tone held for 30 ns.
 
 **Time step too small in single mismatch samples.** One of ten mismatch samples of the trim bench at ss_hot stopped at 2.15 us, and one of a hundred at tt stopped at 1.1 us, each on a clock edge in the middle of the search, with "Timestep too small" (after a singular-matrix warning on the internal nodes of the rppd models). A larger transient iteration limit alone mended the first and not the second. A shunt of 1 Tohm from every node to ground (`rshunt=1e12`), a smaller gmin or the trapezoidal method mended both. The benches use `itl4=100 rshunt=1e12`, which changes no device.
+
+**Tool notes inside printed figures.** ngspice's notes on stderr landed in the middle of a printed voltage (`bias_c3 = 2.3309Note: ...`), so a model run at ss_hot failed to parse. The model bench writes stderr to a file of its own and scans both files for errors.
+
+**Inline comments in a deck reader.** A reader that strips ngspice's inline comments must cut only at `$` followed by white space. Cutting at a bare `$` removed `$&trim_code` from `alterparam`, and the held code came out empty.

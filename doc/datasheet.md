@@ -1,0 +1,161 @@
+# leyra-span datasheet
+
+Leyra-span is a hard receive front end for ultra-wideband radios on IHP SG13G2. It is a four-cell distributed low-noise amplifier for 3.1 to 10.6 GHz with 50 ohm ports and a production trim of its bias current. Two 50 ohm artificial lines of lumped inductors and cap_cmim carry the signal past four emitter-degenerated cascode npn13G2 cells, whose collector currents add in phase on the output line. A 5-bit current DAC sets the cell current, and a StrongARM comparator with a small state machine finds the DAC code once, by a binary search of a replica current against the reference current at IREF.
+
+## Block diagram
+
+```
+                          VCC - choke -+
+ VSS - Cbp - Rtc - Pc0 - Le - c1 - Lc - c2 - Lc - c3 - Lc - c4 - Le - Pc5 - Cdc -> RFOUT
+                         |     |         |         |         |     |
+                        arm    G1        G2        G3        G4   arm      <- VCAS (cascode_divider)
+                         |     |         |         |         |     |
+ RFIN -> Cdc - Pb0 - Le - b1 - Lb - b2 - Lb - b3 - Lb - b4 - Le - Pb5 - Rtb - VB1 (bias_dac)
+
+ IREF -> Rref - VREF --+
+ bias_dac replica - Rsense - VSENSE --+-> strongarm - CMP -> trim_sar - CODE[4:0], DONE, RANGE_END
+ CLK, RST_N, TRIM_EN -> trim_sar -> comparator clock -> strongarm
+```
+
+Cell Gk joins the base-line node bk and the collector-line node ck. The reverse wave on the collector line is absorbed by Rtc at the c1 end, and the forward wave leaves after c4. The line inductors and the choke are lumped models outside the drawn core (da_core).
+
+## Pins
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| RFIN | input | RF | 50 ohm input, DC blocked |
+| RFOUT | output | RF | 50 ohm output, DC blocked |
+| VCC | supply | 2.5 V | gain cells, lines, cascode divider and DAC |
+| VDDL | supply | 1.2 V | comparator, trim logic and the inputs of the code level shifters |
+| VSS | ground | | ground and substrate |
+| IREF | input | analog | reference current of 100 uA into Rref, from the tester |
+| CLK | input | VDDL | trim clock, 10 MHz |
+| RST_N | input | VDDL | asynchronous reset, active low |
+| TRIM_EN | input | VDDL | a rising edge starts one binary search |
+| CODE4 to CODE0 | output | VDDL | trim code, CODE4 is the MSB; it drives the DAC and is held after the search |
+| DONE | output | VDDL | high once a search has ended |
+| RANGE_END | output | VDDL | high with DONE when the search ended at code 0 or 31 |
+
+## Bias trim
+
+The DAC delivers I_unit (27 + code) for code 0 to 31, and its replica output carries a scaled copy into Rsense. The comparator compares the drop on Rsense with the drop of IREF on Rref. Rref has 81 unit segments and Rsense 80, so the threshold lies half an LSB above the target, and the search keeps the largest code whose replica current is below it. The target replica current is 100 uA, which sets each cell to about 3 mA.
+
+### Sequence
+
+| Step | Condition | Result |
+|---|---|---|
+| reset | RST_N low | CODE = 13 (the nominal current), DONE and RANGE_END low, comparator clock stopped |
+| start | TRIM_EN rises while RST_N is high | after a two-stage synchroniser the search begins on the third rising CLK edge, with CODE = 16 |
+| search | five trials from the MSB down | each trial sets its bit, waits three CLK cycles for the DAC and sense node to settle, and keeps the bit when VSENSE is below VREF |
+| end | the LSB has been decided | DONE rises on the 18th rising CLK edge after TRIM_EN (1.7 to 1.8 us at 10 MHz), RANGE_END is set, and the comparator clock stops |
+| hold | until RST_N falls or TRIM_EN rises again | CODE, DONE and RANGE_END hold |
+
+The benches release RST_N at 200 ns, raise TRIM_EN at 500 ns and read the code at 3.1 us. A second rising edge of TRIM_EN clears DONE and RANGE_END and runs a complete new search, during which CODE changes with each trial and the cell current with it. TRIM_EN must return low before it can start another search. A TRIM_EN that is already high when RST_N is released counts as a rising edge and starts a search.
+
+The comparator is clocked only while a search runs. Its clock is gated between high phases of CLK, so it starts on the CLK edge after the start of the search and stops after the edge that takes the last decision, which leaves the comparator and its reference inputs quiet while the amplifier is in use. The decision read for each trial is the one taken on the edge before, so the first decision after the clock starts is never used.
+
+Only a clean high comparator output keeps a trial bit. An unknown or floating decision clears it, so the code stays known, errs toward less current, and DONE still rises on time.
+
+RANGE_END reports that the search ended at code 0 or 31. The search never compares at code 0 and there is no code 32, so either end can mean that the target current lies outside the DAC's range, and the trimmed current may then be off target by more than the trim error given below. A part with RANGE_END high after a search should be rejected or measured. The range covers an untrimmed unit current from 0.69 to 1.48 of nominal.
+
+The trimmed current follows VCC, because the DAC's unit reference is (VCC - Vsg)/R. The trim must be repeated after a change of supply (see Supply sensitivity).
+
+## Absolute maximum ratings
+
+Beyond these ratings an HBT can exceed 1.5 V of collector-emitter voltage, the specification's limit. Only the ranges below were simulated, so no wider supply or temperature rating is given.
+
+| Parameter | Rating | Basis |
+|---|---|---|
+| VCC | 2.625 V | the highest simulated supply, at which the peak Vce row is met |
+| VDDL | 1.32 V | the highest simulated logic supply |
+| ambient temperature, operating | -20 to 85 C | the simulated range |
+| Vce of any HBT, signal included | 1.5 V | the specification's headroom limit |
+| available RF power at RFIN | see the table below | |
+
+The maximum RF input is the highest available power from a 50 ohm source at which every HBT stays under 1.5 V of peak collector-emitter voltage at VCC = 2.625 V, after the trim search. It is measured by the max_input bench (signoff/ratings/ratings.toml) at each frequency and locked corner with a power staircase from -30 to 0 dBm, in steps of 1 dB from -14 dBm. Each step lasts long enough for the rectified current and the bias to settle and is read over its last periods, and the rating is interpolated where the largest peak Vce of any HBT reaches 1.5 V. At 6.5 GHz the rating lies below the input 1 dB compression point at every corner, so the amplifier must not be driven into compression.
+
+<!-- generated: maximum rf input; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
+Pending: `make datasheet` writes this table from runs/max_input.txt.
+<!-- end generated: maximum rf input -->
+
+## Recommended operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VCC | 2.375 | 2.5 | 2.625 | V |
+| VDDL | 1.08 | 1.2 | 1.32 | V |
+| ambient temperature | -20 | 27 | 85 | C |
+| IREF | | 100 | | uA |
+| CLK frequency | | 10 | | MHz |
+| source and load impedance | | 50 | | ohm |
+| available RF input | | | the maximum RF input rating | dBm |
+
+The benches drive CLK, RST_N and TRIM_EN through 50 ohm with 100 ps edges, and IREF from a current source with 10 Mohm and 1 pF beside it. The logic outputs are loaded with 20 fF each.
+
+## Electrical characteristics
+
+Conditions are the four locked corners unless a row says otherwise: tt (tt, 2.5 V, 1.2 V, 27 C), ss_hot (ss, wcs passives and HBTs, 2.375 V, 1.08 V, 85 C), ss_cold (the same at -20 C) and ff_cold (ff, bcs passives and HBTs, 2.625 V, 1.32 V, -20 C). Every figure is taken after the trim search. Typ is the figure at tt, and Min and Max span the corners and any mismatch samples. Source names what was simulated: "extracted core" is the capacitance-only extraction of da_core with the other analog blocks as schematics (junction areas and estimated wire loads on every MOS), "model" is the Verilog-A model, and the noise figure is an estimate from .noise.
+
+<!-- generated: electrical characteristics; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
+Pending: `make datasheet` writes this table from the values of a whole signoff run.
+<!-- end generated: electrical characteristics -->
+
+### Supply current with a signal
+
+The supply current rises with the input power, because the cells rectify the signal. The figures come from the same runs as the maximum RF input, at VCC = 2.625 V.
+
+<!-- generated: supply current with a signal; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
+Pending: `make datasheet` writes this table from runs/max_input.txt.
+<!-- end generated: supply current with a signal -->
+
+The trim logic is simulated in Icarus during the search and by tie cells once the code is held, so its own VDDL current is not part of IDDL, while the PDK's buffers on its outputs are.
+
+### Supply sensitivity
+
+A held code does not follow the supply. With the code held after a trim at 2.5 V, the cell currents move by -8.2 % at 2.375 V and by +8.5 % at 2.625 V, and the replica current by -7.6 % and +7.6 %. A code trimmed at 2.375 V and held at 2.625 V leaves the cells 17.4 % high at ss_hot, and a code trimmed at 2.625 V and held at 2.375 V leaves them 15.6 % low at ff_cold. The figures come from the sp bench on the extracted core (held-code currents at both supply ends), the first pair at tt, in the CI run of commit 54fc754. The search must be rerun after any change of VCC.
+
+### Cell current spread with mismatch
+
+The search trims the DAC's replica, not the cells. The PDK draws the Is of every npn13G2 with 10 % sigma whatever its size, so the four cell currents of one die spread around the trimmed value. In 40 trimmed mismatch samples of the trim bench (10 at each corner, extracted core with the trim logic, CI run of commit 54fc754) the cell currents lay between -15.9 % and +18.7 % of 3 mA, with a sigma of 6.0 to 6.7 % at each corner. In the same run the lowest gain of the 20 mismatch samples of the main row was 9.08 dB, at ss_hot.
+
+### Behavioural model
+
+The Verilog-A model takes gm, line loss and compression from block runs at the same corner. Its agreement with the transistors and its IIP3 are rows of the table above.
+
+<!-- generated: model figures; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
+Pending: `make datasheet` writes the model's own figures once the model bench has run.
+<!-- end generated: model figures -->
+
+### Trim logic
+
+The logic is verified by its own testbench and reset test in Icarus and by the PDK's stock OpenROAD flow.
+
+<!-- generated: logic verification; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
+Pending: `make datasheet` writes this table from the values of a whole signoff run.
+<!-- end generated: logic verification -->
+
+## Typical performance
+
+The plots are drawn by `make plots` from its own runs of the sp, noise and p1db benches at the four corners, after the trim search on the extracted core. Each title names the commit of those runs.
+
+![S-parameters at the four corners](sparameters_corners.png)
+
+![Noise figure at the four corners](noise_corners.png)
+
+![Gain compression at 6.5 GHz at the four corners](compression_corners.png)
+
+The histogram shows the replica current error of the 100 mismatch samples of `make trim-stats` at tt, before the search (reset code 13) and after it. Each sample's figures are kept in runs/trim_100_tt_samples.txt, whose heading names the run.
+
+![Trim error histogram](trim_histogram.png)
+
+## Layout
+
+da_core is drawn from the PDK's PCells by layout/da_core.py and measures 413 by 90 um. The four gain cells are translated copies of one cell at a pitch of 73.35 um. The line inductors and the choke are not drawn, so every line node is a labelled port.
+
+![da_core layout](da_core_layout.png)
+
+trim_sar is placed and routed by the PDK's stock OpenROAD flow.
+
+<!-- generated: routed logic; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
+Pending: `make datasheet` shows the routed block once the flow has run.
+<!-- end generated: routed logic -->
