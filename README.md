@@ -82,7 +82,9 @@ The tightest headroom is at 85 C with fast HBTs, where the input device reaches 
 | Python 3.11 with numpy and pytest | the measurement code in leyra/ and its tests |
 | KLayout 0.30 with the PDK's PCells ($PYTHON_EXE), and the klayout module from PyPI | layout/da_core.py, and the matching check in leyra/matching.py |
 | Magic and Netgen | extraction and LVS of the core, run by signoff |
-| matplotlib | `make plots` only |
+| OpenVAF | compiles model/leyra_da.va for ngspice (`make model`) |
+| Yosys with its built-in read_slang, OpenROAD and the OpenROAD flow scripts ($FLOW_HOME) | trim_sar from RTL to a routed block, run by flow/run.sh |
+| matplotlib | `make plots` only, which installs it |
 
 Two commands set the project up and check it:
 
@@ -92,12 +94,15 @@ Two commands set the project up and check it:
 | Target | Product |
 |---|---|
 | `make layout` | build/gds/da_core.gds and doc/da_core_layout.png, drawn afresh from the cell netlists |
+| `make model` | build/model/leyra_da.osdi, the amplifier's Verilog-A model compiled by OpenVAF |
+| `make logic` | trim_sar's self-checking Icarus testbench and reset test, outside signoff |
+| `make flow` | trim_sar through the stock OpenROAD flow into build/flow, and doc/trim_sar_routed.png |
 | `make matching` | the matching check of the four gain cells on the drawn GDS |
 | `make crossings` | every block's shortest bench at the five crossings, kept in runs/ |
-| `make trim-stats` | the trim search with 100 mismatch samples at tt, kept in runs/trim_100_tt.txt |
-| `make plots` | doc/sp_noise_tt.png from the tt runs of the last `make check` |
-
-The run of `make trim-stats` in runs/ was made on 2026-12-21 on the first circuit (schematic, before the core was drawn and the bias device was split). It left every sample within 2.4% of target, with a trimmed error of -0.03% mean and 0.69% sigma, against -0.27% mean and 0.37% sigma at reset code 13. signoff printed the range and sigma, and the means were read from the hundred run logs. It has not been rerun on the drawn core.
+| `make max-input` | the maximum RF input at 2.625 V at 3.1, 6.5 and 10.6 GHz at each locked corner, kept in runs/max_input.txt |
+| `make trim-stats` | the trim search with 100 mismatch samples at tt, kept in runs/trim_100_tt.txt and, sample by sample, runs/trim_100_tt_samples.txt |
+| `make plots` | the plots of this page and of the datasheet, from their own runs at the four corners |
+| `make datasheet` | the generated tables of doc/datasheet.md, from a whole signoff run and runs/max_input.txt |
 
 ## Layout of the project
 
@@ -106,12 +111,14 @@ The run of `make trim-stats` in runs/ was made on 2026-12-21 on the first circui
 | cells/ | one block a file: gain_cell, da_core, line_inductors, da_lines (the two lumped lines and the choke), cascode_divider, bias_dac, strongarm, the logic's SPICE view trim_sar, and the top netlist leyra_span |
 | layout/ | da_core.py, the layout script of the drawn core |
 | rtl/ | trim_sar.sv and its wrapper for d_cosim |
+| model/ | leyra_da.va, the Verilog-A model of the amplifier |
+| flow/ | the OpenROAD flow's configuration and SDC for trim_sar, run.sh that runs it and times the routed block, and picture.py |
 | benches/ | the ngspice decks, one a bench: harness.sp holds the supplies, clock, reset and reference current of the macro, trim_search.sp the search transient that every bench but core_sp, bias_dc and comparator runs, and trim_first.sp that search followed by the hold of its code. core_sp simulates the extracted core alone for signoff/core.toml. bias_dc and comparator are block benches for design work and the crossings, run with `signoff sim`, and no row uses them. |
-| leyra/ | measurement code for the figures that a deck cannot print: band figures, Rollett K and abs(Delta), noise figure, P1dB and gain from transient records, and the matching check of the drawn core |
-| signoff/ | leyra.toml (the whole circuit, kind models), core.toml (the drawn core alone, kind analog), their locked limits, crossings/crossings.toml, and pending, the list of open items |
-| tests/ | pytest tests of the measurement code and the matching check, and faults/, the planted faults that signoff applies to copies |
-| runs/ | records of the runs outside CI: the crossings and the trim statistics |
-| doc/ | design_review.rst (review findings and what covers them), design_notes.md (design failures, cause and fix), the plots |
+| leyra/ | measurement code for the figures that a deck cannot print: band figures, Rollett K and abs(Delta), noise figure, P1dB and gain from transient records, and the matching check of the drawn core; the command benches model (block runs, the model and the transistors), logic and flow; the plots and the datasheet's generator |
+| signoff/ | leyra.toml (the whole circuit, the model and the logic, kind models), core.toml (the drawn core alone, kind analog), their locked limits, crossings/crossings.toml and ratings/ratings.toml for the record runs, and pending, the list of open items |
+| tests/ | pytest tests of the measurement code, the model's fits, the datasheet generator and the matching check; logic/, trim_sar's SystemVerilog testbench and reset test; cases/, inputs written for the tests; faults/, the planted faults that signoff applies to copies |
+| runs/ | records of the runs outside CI: the crossings, the maximum RF input and the trim statistics |
+| doc/ | datasheet.md (the reference manual), design_review.rst (review findings and what covers them), design_notes.md (design failures, cause and fix), the plots and layout pictures |
 
 ## How the benches trim first
 
