@@ -109,10 +109,10 @@ Two commands set the project up and check it:
 | Path | Content |
 |---|---|
 | cells/ | one block a file: gain_cell, da_core, line_inductors, da_lines (the two lumped lines and the choke), cascode_divider, bias_dac, strongarm, the logic's SPICE view trim_sar, and the top netlist leyra_span |
-| layout/ | da_core.py, the layout script of the drawn core |
+| layout/ | da_core.py, the layout script of the drawn core, and picture.py, which draws the layout pictures |
 | rtl/ | trim_sar.sv and its wrapper for d_cosim |
 | model/ | leyra_da.va, the Verilog-A model of the amplifier |
-| flow/ | the OpenROAD flow's configuration and SDC for trim_sar, run.sh that runs it and times the routed block, and picture.py |
+| flow/ | the OpenROAD flow's configuration and SDC for trim_sar, and run.sh, which runs the flow and times the routed block |
 | benches/ | the ngspice decks, one a bench: harness.sp holds the supplies, clock, reset and reference current of the macro, trim_search.sp the search transient that every bench but core_sp, bias_dc and comparator runs, and trim_first.sp that search followed by the hold of its code. core_sp simulates the extracted core alone for signoff/core.toml. bias_dc and comparator are block benches for design work and the crossings, run with `signoff sim`, and no row uses them. |
 | leyra/ | measurement code for the figures that a deck cannot print: band figures, Rollett K and abs(Delta), noise figure, P1dB and gain from transient records, and the matching check of the drawn core; the command benches model (block runs, the model and the transistors), logic and flow; the plots and the datasheet's generator |
 | signoff/ | leyra.toml (the whole circuit, the model and the logic, kind models), core.toml (the drawn core alone, kind analog), their locked limits, crossings/crossings.toml and ratings/ratings.toml for the record runs, and pending, the list of open items |
