@@ -16,7 +16,9 @@ acosim [clk_bit rst_n_bit trim_en_bit cmp_bit]
 
 abridge_out [cmp_clk_bit range_end_bit done_bit code4_bit code3_bit code2_bit code1_bit code0_bit]
 + [cmp_clk_level range_end_level done_level code4_level code3_level code2_level code1_level code0_level] trim_sar_level
-.model trim_sar_level dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=100p t_fall=100p
+* 200 ps edges, because with 100 ps a code change and a comparator clock edge leaving together stopped
+* five of 30 ff_cold mismatch samples with a time step too small
+.model trim_sar_level dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=200p t_fall=200p
 
 .else
 

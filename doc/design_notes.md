@@ -50,6 +50,8 @@ Each entry is a design failure met while building the circuit, with its cause an
 
 **Gated clock timed as data.** With cmp_clk constrained as an ordinary output, the flow padded the clock path to meet a hold check on it (slack 0.0001 ns at the fast corner). cmp_clk is now a generated clock in the SDC, and the comparator's decision on cmp is timed from it.
 
+**Search stopped at ff_cold once the comparator clock came from the logic.** With the gated clock, the first whole CI lost one of ten ff_cold mismatch samples of the trim and main rows to "Timestep too small" (trouble with node vddl#branch), and 30 samples lost five, always at a CLK edge where a trial decision changes the code. The comparator clock now leaves the cosimulation at the same instant as the code bits, where it used to come from the bench 1 ns earlier, so every dac_bridge output and the kit buffers behind it switched together with 100 ps ramps. A series source resistance on VDDL, a decoupling capacitor at the comparator, or both, still lost two to five of 30. Ramps of 200 ps on the bridge outputs lost none of 100 samples at ff_cold.
+
 **Unknown tests in Icarus.** `$isunknown` of a concatenation returned 1 for some known values in Icarus 13, so the testbench's unknown-output monitor failed on every cycle. The monitor builds the vector in a variable first, and the reset test compares each bit with 0 and 1. A reset declared as `logic rst_n = 1'b0` also gave no negedge at time 0, so the asynchronous reset acted only at the first clock edge. The testbench drives reset low at 1 ns.
 
 ## Model
