@@ -187,8 +187,8 @@ datasheet work), and the plan for the drawn core before it was drawn
      - serious if aimed there
      - The circuit faults are aimed at rows without samples: ``s21_min`` (sp bench) and ``vce_max`` (vce
        bench).
-     - The time of the whole CI: 10 minutes on 8 cores for the fresh clone of bed5284, faults included
-       (47 s for the two circuit faults).
+     - The time of the whole CI: 12 min 41 s on 8 cores for the fresh clone of c011ded, faults included
+       (86 s for the three faults of signoff/leyra.toml).
    * - W5
      - The search never compares at code 0 and there is no code 32, so ending at 0 or 31 is not by itself a
        target out of range (a unit current 1.45 times nominal ends at code 0 with -2.1% error).

@@ -51,6 +51,7 @@ PARAMETERS = {
     "flow_hold": "worst hold slack",
 }
 SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "OpenROAD flow"}
+CONDITIONS = {"logic": "no process corner", "flow": "worst of the slow and fast corners, 5% derate"}
 
 
 class Row:
@@ -147,6 +148,8 @@ def limit(row):
 
 
 def conditions(row, corners):
+    if row.bench in CONDITIONS:
+        return CONDITIONS[row.bench]
     words = []
     if row.corners and set(row.corners) != set(corners):
         words.append(", ".join(row.corners) + " only")

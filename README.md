@@ -21,7 +21,7 @@ Cell Gk joins the base-line node bk and the collector-line node ck. The reverse 
 
 ## Results
 
-Every figure below comes from `make check` (`signoff run`, whole) on a fresh clone of commit 54fc754 on 2026-12-22, which gave the same whole-circuit figures as the earlier run of bed5284. The commit after it changes only this file. The rows on the whole circuit simulate the drawn core from its capacitance-only extraction, with the trim search run by the real comparator, DAC and trim logic in the same ngspice session. The other blocks (cascode_divider, bias_dac, strongarm and the logic's output cells) are still schematics with estimated wire loads and junction areas on every MOS, so signoff prints these rows as met "on the schematic". The plot comes from the tt runs of the sp and noise benches of that run, drawn by `make plots`.
+Every figure below comes from `make check` (`signoff run`, whole) on a fresh clone of commit c011ded on 2026-12-22, with HOME unset. It took 12 min 41 s on 8 cores and ended in SIGNOFF PASS for both configurations. The commits after it change only this file and the datasheet. The rows on the whole circuit simulate the drawn core from its capacitance-only extraction, with the trim search run by the real comparator, DAC and trim logic in the same ngspice session. The other blocks (cascode_divider, bias_dac, strongarm and the logic's output cells) are still schematics with estimated wire loads and junction areas on every MOS, so signoff prints these rows as met "on the schematic". The plot is drawn by `make plots` from its own tt runs of the sp and noise benches at commit 700ddc7. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures as minimum, typical and maximum, with the pins, the trim sequence and the maximum ratings.
 
 ![S-parameters and noise figure at tt](doc/sp_noise_tt.png)
 
@@ -36,21 +36,30 @@ Every figure below comes from `make check` (`signoff run`, whole) on a fresh clo
 | noise figure, highest in band | at most 5.5 dB | 4.30 | 4.75 | 4.13 | 3.95 | extracted core, .noise |
 | input P1dB at 6.5 GHz | at least -18 dBm | -6.4 | -5.3 | -7.4 | -7.9 | extracted core |
 | peak Vce of any HBT at 2.625 V, -18 dBm | at most 1.5 V | 1.379 | 1.390 | 1.378 | 1.389 | extracted core |
-| trimmed replica error, worst of 10 mismatch samples | at most 5 % | 1.16 | 1.17 | 1.39 | 0.54 | extracted core with trim logic |
+| trimmed replica error, worst of 10 mismatch samples | at most 5 % | 1.15 | 1.19 | 1.40 | 0.54 | extracted core with trim logic |
 | supply power after trim (tt only) | at most 45 mW | 33.6 | | | | extracted core |
 | whole circuit, gain at -30 dBm, main_tt (tt) | at least 8 dB | 11.91 | | | | extracted core with trim logic |
 | whole circuit, gain at -30 dBm, worst of 5 mismatch samples (main) | at least 8 dB | 11.53 | 9.08 | 10.93 | 13.56 | extracted core with trim logic |
 | core alone, S21 lowest in band (signoff/core.toml) | at least 8 dB | 11.26 | 9.27 | 10.63 | 12.26 | extracted core, ideal bias |
-| model against transistors, S21 at 6.5 GHz | at most 0.5 dB | pending | | | | no model yet |
-| logic bench, reset test, flow | no failure, no negative slack | pending | | | | not built yet |
-| S21 stretch | at least 10 dB | 11.27 | 9.25 | 10.64 | 12.26 | extracted core, printed only |
-| IIP3 stretch | at least -10 dBm | pending | | | | no model yet |
+| model against transistors, S21 error at 6.5 GHz (model_s21) | at most 0.5 dB | 0.038 | 0.029 | 0.035 | 0.043 | model, fed from block runs on the extracted core |
+| logic testbench, failed checks (logic_bench) | 0 | 0 | | | | RTL in Icarus |
+| outputs unknown after reset (logic_reset) | 0 | 0 | | | | RTL in Icarus |
+| violations after detailed routing (flow_violations) | 0 | 0 | | | | OpenROAD flow |
+| worst setup and hold slack, slow and fast corners with 5% derate | at least 0 ns | 48.67 and 0.108 | | | | OpenROAD flow |
+| S21 stretch | at least 10 dB | 11.27 | 9.25 (missed) | 10.64 | 12.26 | extracted core, printed only |
+| IIP3 stretch, two tones at 6.0 and 6.1 GHz | at least -10 dBm | 1.50 | 2.96 | 1.35 | -0.01 | model, printed only |
 
-The drawn core passes the PDK's DRC, matches its netlist in LVS (40 devices, 21 ports) and carries 346 fF of extracted wiring. The three planted faults are caught in the same run: the degeneration drawn three times too large fails s21_min, the cascode divider tapped one segment high fails vce_max, and a line capacitor drawn at half size fails lvs of the core.
+The drawn core passes the PDK's DRC, matches its netlist in LVS (40 devices, 21 ports) and carries 346 fF of extracted wiring. The four planted faults are caught in the same run: the degeneration drawn three times too large fails s21_min, the cascode divider tapped one segment high fails vce_max, the comparator's decision taken with inverted sense fails logic_bench, and a line capacitor drawn at half size fails lvs of the core.
 
-Before trim, the replica current at reset code 13 lies between -19.5% and +21.8% of target over the four corners with mismatch, and the search brings every sample within 1.4%. After trim the cells carry 3.01 mA at tt, 2.80 mA at ss_hot, 2.94 mA at ss_cold and 3.14 mA at ff_cold without mismatch (sp bench). With mismatch the four cell currents of one die spread, because the PDK draws the Is of every npn13G2 with 10% sigma whatever its size, and the trim sees only the DAC's replica. In the 40 trimmed samples of the trim bench the cell currents lay between -15.9% and +18.7% of 3 mA, with a sigma of 6.0 to 6.7% at each corner, and the worst of 20 samples of the main row still gains 9.08 dB at ss_hot.
+The model's S21 at 6.5 GHz is 11.96, 9.51, 11.34 and 13.97 dB at the four corners, from a mean cell transconductance of 43.8, 37.1, 42.8 and 51.0 mS at 6.5 GHz. Each parameter comes from a block run at the same corner: the cell's complex transconductance and its cubic at the trimmed current, and the node admittances, terminations and capacitors of the extracted core. The two-tone test runs at -30 and -20 dBm a tone, where the third-order products rise by 3.00 dB a dB.
 
-The trimmed current follows VCC, because the DAC's unit reference is (VCC - Vsg)/R, so the trim must be rerun after a supply change. With the code held after a trim at 2.5 V, the cell currents move by -8.2% at 2.375 V and +8.5% at 2.625 V (replica -7.6% and +7.6%). A code trimmed at 2.375 V and held at 2.625 V leaves the cells 17.4% high at ss_hot, and one trimmed at 2.625 V and held at 2.375 V leaves them 15.6% low at ff_cold (sp bench, which prints these figures at every corner). The power figure holds both rails with the comparator still clocked. The trim logic runs in Icarus, so its own VDDL current is not in the figure, while the kit buffers on its outputs are.
+Before trim, the replica current at reset code 13 lies between -19.5% and +21.8% of target over the four corners with mismatch, and the search brings every sample within 1.4%. After trim the cells carry 3.01 mA at tt, 2.80 mA at ss_hot, 2.94 mA at ss_cold and 3.14 mA at ff_cold without mismatch (sp bench). With mismatch the four cell currents of one die spread, because the PDK draws the Is of every npn13G2 with 10% sigma whatever its size, and the trim sees only the DAC's replica. In the 40 trimmed samples of the trim bench the 160 cell currents lay between -15.95% and +18.75% of 3 mA, with a sigma of 6.0 to 6.8% at each corner, and the worst of 20 samples of the main row still gains 9.08 dB at ss_hot.
+
+The trimmed current follows VCC, because the DAC's unit reference is (VCC - Vsg)/R, so the trim must be rerun after a supply change. With the code held after a trim at 2.5 V, the cell currents move by -8.2% at 2.375 V and +8.5% at 2.625 V (replica -7.6% and +7.6%). A code trimmed at 2.375 V and held at 2.625 V leaves the cells 17.4% high at ss_hot, and one trimmed at 2.625 V and held at 2.375 V leaves them 15.6% low at ff_cold (sp bench, which prints these figures at every corner). The power figure holds both rails with the code held and the comparator clock stopped. The trim logic runs in Icarus, so its own VDDL current is not in the figure, while the kit buffers on its outputs are.
+
+The comparator is clocked only while a search runs, and RANGE_END tells a search that ended at code 0 or 31. The highest RF input at which every HBT stays under 1.5 V at 2.625 V is -11.3 dBm, at ff_cold and 10.6 GHz (`make max-input`, runs/max_input.txt, commit 700ddc7). It lies below P1dB, and a cascode is the first device to reach the limit in 11 of the 12 cases.
+
+`make trim-stats` at commit 583f75a (runs/trim_100_tt.txt and runs/trim_100_tt_samples.txt) left every one of 100 samples at tt within 1.88% of target, with a mean of -0.14% and a sigma of 0.49%, against -0.24% and 0.40% at reset code 13. The max-input record and the plots were made at commit 700ddc7, before the logic's bridge outputs were given 200 ps edges, a change that touches only the search transient.
 
 ## Layout
 
@@ -78,12 +87,12 @@ The tightest headroom is at 85 C with fast HBTs, where the input device reaches 
 |---|---|
 | signoff | the project's sign-off: it runs every bench at every corner and judges each row. Only SIGNOFF PASS is signed off. |
 | ngspice 45 with the PDK's OSDI models | every bench |
-| Icarus Verilog 13 | the trim logic, through ngspice's d_cosim |
+| Icarus Verilog 13 | the trim logic, through ngspice's d_cosim, and its own testbench and reset test |
 | Python 3.11 with numpy and pytest | the measurement code in leyra/ and its tests |
 | KLayout 0.30 with the PDK's PCells ($PYTHON_EXE), and the klayout module from PyPI | layout/da_core.py, and the matching check in leyra/matching.py |
 | Magic and Netgen | extraction and LVS of the core, run by signoff |
 | OpenVAF | compiles model/leyra_da.va for ngspice (`make model`) |
-| Yosys with its built-in read_slang, OpenROAD and the OpenROAD flow scripts ($FLOW_HOME) | trim_sar from RTL to a routed block, run by flow/run.sh |
+| Yosys with its built-in read_slang, OpenROAD and the OpenROAD flow scripts ($FLOW_HOME) | trim_sar from RTL to a routed block, run by flow/run.sh up to the flow's `finish` target. The flow's own `make lvs` fails as installed and is not run. |
 | matplotlib | `make plots` only, which installs it |
 
 Two commands set the project up and check it:
@@ -126,4 +135,4 @@ Every bench that is taken after trim first runs the search in a transient: the s
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part of the specification that is not built yet. The Verilog-A model, the logic's own bench, its status output and its OpenROAD flow, and the planted logic fault are not built yet. The stretch row s21_min_stretch is missed at ss_hot (9.25 dB against 10 dB) and gates nothing.
+signoff/pending lists every row that is not met. Every row and part of the specification is built. The stretch row s21_min_stretch is missed at ss_hot (9.25 dB against 10 dB) and gates nothing; no design attempt to reach it has been made, so it is not claimed out of reach.

@@ -75,7 +75,13 @@ Beyond these ratings an HBT can exceed 1.5 V of collector-emitter voltage, the s
 The maximum RF input is the highest available power from a 50 ohm source at which every HBT stays under 1.5 V of peak collector-emitter voltage at VCC = 2.625 V, after the trim search. It is measured by the max_input bench (signoff/ratings/ratings.toml) at each frequency and locked corner with a power staircase from -30 to 0 dBm, in steps of 1 dB from -14 dBm. Each step lasts long enough for the rectified current and the bias to settle and is read over its last periods, and the rating is interpolated where the largest peak Vce of any HBT reaches 1.5 V. At 6.5 GHz the rating lies below the input 1 dB compression point at every corner, so the amplifier must not be driven into compression.
 
 <!-- generated: maximum rf input; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
-Pending: `make datasheet` writes this table from runs/max_input.txt.
+Figures from `make max-input`, runs of 2026-12-22 04:26 UTC to 2026-12-22 04:31 UTC (commit 700ddc7), extracted core, VCC = 2.625 V, rounded down to 0.1 dB. The device in parentheses is the first HBT to reach 1.5 V. The absolute maximum RF input is -11.3 dBm.
+
+| Frequency | tt | ss_hot | ss_cold | ff_cold | Lowest |
+|---|---|---|---|---|---|
+| 3.1 GHz | -9.0 dBm (cascode1) | -9.1 dBm (cascode1) | -10.8 dBm (cascode1) | -9.0 dBm (cascode1) | -10.8 dBm |
+| 6.5 GHz | -7.4 dBm (cascode3) | -6.0 dBm (cascode1) | -9.1 dBm (cascode4) | -11.2 dBm (cascode4) | -11.2 dBm |
+| 10.6 GHz | -6.0 dBm (cascode4) | -5.3 dBm (input1) | -7.5 dBm (cascode4) | -11.3 dBm (cascode4) | -11.3 dBm |
 <!-- end generated: maximum rf input -->
 
 ## Recommended operating conditions
@@ -97,7 +103,26 @@ The benches drive CLK, RST_N and TRIM_EN through 50 ohm with 100 ps edges, and I
 Conditions are the four locked corners unless a row says otherwise: tt (tt, 2.5 V, 1.2 V, 27 C), ss_hot (ss, wcs passives and HBTs, 2.375 V, 1.08 V, 85 C), ss_cold (the same at -20 C) and ff_cold (ff, bcs passives and HBTs, 2.625 V, 1.32 V, -20 C). Every figure is taken after the trim search. Typ is the figure at tt, and Min and Max span the corners and any mismatch samples. Source names what was simulated: "extracted core" is the capacitance-only extraction of da_core with the other analog blocks as schematics (junction areas and estimated wire loads on every MOS), "model" is the Verilog-A model, and the noise figure is an estimate from .noise.
 
 <!-- generated: electrical characteristics; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
-Pending: `make datasheet` writes this table from the values of a whole signoff run.
+Figures from make check on a fresh clone of c011ded (2026-12-22), over the corners tt, ss_hot, ss_cold, ff_cold.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| S21, lowest from 3.1 to 10.6 GHz |  | 9.253 | 11.27 | 12.26 | dB | at least 8 | extracted core |
+| S21 flatness, plus or minus |  | 0.4092 | 0.4092 | 1.119 | dB | at most 1.5 | extracted core |
+| S11, highest from 3.1 to 10.6 GHz |  | -16.63 | -16.5 | -11.08 | dB | at most -7 | extracted core |
+| S22, highest from 3.1 to 10.6 GHz |  | -16.43 | -16.29 | -10.92 | dB | at most -7 | extracted core |
+| Rollett K, lowest from 0.1 to 30 GHz |  | 26 | 34.73 | 42.97 |  | at least 1 | extracted core |
+| abs(Delta), highest from 0.1 to 30 GHz |  | 0.9022 | 0.917 | 0.9325 |  | at most 1 | extracted core |
+| noise figure, highest from 3.1 to 10.6 GHz |  | 3.95 | 4.297 | 4.75 | dB | at most 5.5 | extracted core |
+| input 1 dB compression point at 6.5 GHz |  | -7.863 | -6.429 | -5.334 | dBm | at least -18 | extracted core |
+| peak Vce of any HBT, -18 dBm at 6.5 GHz | VCC = 2.625 V | 1.378 | 1.379 | 1.39 | V | at most 1.5 | extracted core |
+| trimmed replica current error, absolute | 10 mismatch samples a corner, typ is their mean at tt | 0.03074 | 0.4608 | 1.402 | % | at most 5 | extracted core |
+| supply power after trim, no signal | tt only | 33.58 | 33.58 | 33.58 | mW | at most 45 | extracted core |
+| gain of the whole circuit at -30 dBm, 6.5 GHz | tt only | 11.91 | 11.91 | 11.91 | dB | at least 8 | extracted core |
+| gain of the whole circuit at -30 dBm, 6.5 GHz, with mismatch | 5 mismatch samples a corner, typ is their mean at tt | 9.083 | 11.88 | 14.09 | dB | at least 8 | extracted core |
+| S21 of the Verilog-A model against the transistors, 6.5 GHz |  | 0.02871 | 0.038 | 0.04312 | dB | at most 0.5 | model |
+| S21, lowest from 3.1 to 10.6 GHz |  | 9.253 | 11.27 | 12.26 | dB | at least 10 (stretch) | extracted core |
+| IIP3 of the model, two tones at 6.0 and 6.1 GHz |  | -0.01041 | 1.501 | 2.958 | dBm | at least -10 (stretch) | model |
 <!-- end generated: electrical characteristics -->
 
 ### Supply current with a signal
@@ -105,25 +130,45 @@ Pending: `make datasheet` writes this table from the values of a whole signoff r
 The supply current rises with the input power, because the cells rectify the signal. The figures come from the same runs as the maximum RF input, at VCC = 2.625 V.
 
 <!-- generated: supply current with a signal; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
-Pending: `make datasheet` writes this table from runs/max_input.txt.
+Figures from `make max-input`, runs of 2026-12-22 04:26 UTC to 2026-12-22 04:31 UTC (commit 700ddc7), extracted core, VCC = 2.625 V, each current averaged over the last periods of its input step.
+
+| Corner | Frequency | ICC -30 dBm, mA | ICC -18 dBm, mA | ICC -10 dBm, mA | ICC at the rating, mA | IDDL, nA |
+|---|---|---|---|---|---|---|
+| tt | 3.1 GHz | 13.51 | 13.85 | 15.81 | 16.41 | 2.77 to 2.77 |
+| tt | 6.5 GHz | 13.52 | 13.84 | 15.81 | 17.69 | 2.72 to 2.77 |
+| tt | 10.6 GHz | 13.52 | 13.83 | 15.67 | 18.77 | 2.73 to 2.78 |
+| ss_hot | 3.1 GHz | 12.93 | 13.22 | 14.81 | 15.27 | 2.22 to 2.22 |
+| ss_hot | 6.5 GHz | 12.93 | 13.16 | 14.47 | 16.74 | 2.18 to 2.22 |
+| ss_hot | 10.6 GHz | 12.94 | 13.16 | 14.44 | 17.20 | 2.22 to 2.24 |
+| ss_cold | 3.1 GHz | 13.36 | 13.63 | 15.23 | 14.94 | 0.26 to 0.26 |
+| ss_cold | 6.5 GHz | 13.37 | 13.63 | 15.22 | 15.68 | 0.23 to 0.26 |
+| ss_cold | 10.6 GHz | 13.38 | 13.62 | 15.09 | 16.50 | 0.24 to 0.26 |
+| ff_cold | 3.1 GHz | 14.05 | 14.41 | 16.72 | 17.48 | 7.25 to 7.25 |
+| ff_cold | 6.5 GHz | 14.06 | 14.52 | 17.41 | 16.64 | 7.23 to 7.25 |
+| ff_cold | 10.6 GHz | 14.07 | 14.50 | 17.23 | 16.44 | 7.25 to 7.25 |
 <!-- end generated: supply current with a signal -->
 
 The trim logic is simulated in Icarus during the search and by tie cells once the code is held, so its own VDDL current is not part of IDDL, while the PDK's buffers on its outputs are.
 
 ### Supply sensitivity
 
-A held code does not follow the supply. With the code held after a trim at 2.5 V, the cell currents move by -8.2 % at 2.375 V and by +8.5 % at 2.625 V, and the replica current by -7.6 % and +7.6 %. A code trimmed at 2.375 V and held at 2.625 V leaves the cells 17.4 % high at ss_hot, and a code trimmed at 2.625 V and held at 2.375 V leaves them 15.6 % low at ff_cold. The figures come from the sp bench on the extracted core (held-code currents at both supply ends), the first pair at tt, in the CI run of commit 54fc754. The search must be rerun after any change of VCC.
+A held code does not follow the supply. With the code held after a trim at 2.5 V, the cell currents move by -8.2 % at 2.375 V and by +8.5 % at 2.625 V, and the replica current by -7.6 % and +7.6 %. A code trimmed at 2.375 V and held at 2.625 V leaves the cells 17.4 % high at ss_hot, and a code trimmed at 2.625 V and held at 2.375 V leaves them 15.6 % low at ff_cold. The figures come from the sp bench on the extracted core (held-code currents at both supply ends), the first pair at tt, in make check on a fresh clone of c011ded. The search must be rerun after any change of VCC.
 
 ### Cell current spread with mismatch
 
-The search trims the DAC's replica, not the cells. The PDK draws the Is of every npn13G2 with 10 % sigma whatever its size, so the four cell currents of one die spread around the trimmed value. In 40 trimmed mismatch samples of the trim bench (10 at each corner, extracted core with the trim logic, CI run of commit 54fc754) the cell currents lay between -15.9 % and +18.7 % of 3 mA, with a sigma of 6.0 to 6.7 % at each corner. In the same run the lowest gain of the 20 mismatch samples of the main row was 9.08 dB, at ss_hot.
+The search trims the DAC's replica, not the cells. The PDK draws the Is of every npn13G2 with 10 % sigma whatever its size, so the four cell currents of one die spread around the trimmed value. In 40 trimmed mismatch samples of the trim bench (10 at each corner, extracted core with the trim logic, make check on a fresh clone of c011ded) the 160 cell currents lay between -15.95 % and +18.75 % of 3 mA, with a sigma of 6.0 to 6.8 % at each corner. In the same run the lowest gain of the 20 mismatch samples of the main row was 9.08 dB, at ss_hot.
 
 ### Behavioural model
 
 The Verilog-A model takes gm, line loss and compression from block runs at the same corner. Its agreement with the transistors and its IIP3 are rows of the table above.
 
 <!-- generated: model figures; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
-Pending: `make datasheet` writes the model's own figures once the model bench has run.
+Figures from make check on a fresh clone of c011ded (2026-12-22), model at each corner, fed from block runs at that corner.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Unit |
+|---|---|---|---|---|---|
+| S21 of the model at 6.5 GHz | 11.96 | 9.507 | 11.34 | 13.97 | dB |
+| cell transconductance at 6.5 GHz, mean of the four cells | 43.76 | 37.05 | 42.79 | 50.99 | mS |
 <!-- end generated: model figures -->
 
 ### Trim logic
@@ -131,7 +176,15 @@ Pending: `make datasheet` writes the model's own figures once the model bench ha
 The logic is verified by its own testbench and reset test in Icarus and by the PDK's stock OpenROAD flow.
 
 <!-- generated: logic verification; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
-Pending: `make datasheet` writes this table from the values of a whole signoff run.
+Figures from make check on a fresh clone of c011ded (2026-12-22), over the corners tt, ss_hot, ss_cold, ff_cold.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| failed checks of the logic testbench | no process corner | 0 | 0 | 0 |  | at most 0 | RTL in Icarus |
+| outputs unknown after reset | no process corner | 0 | 0 | 0 |  | at most 0 | RTL in Icarus |
+| violations after detailed routing | worst of the slow and fast corners, 5% derate | 0 | 0 | 0 |  | at most 0 | OpenROAD flow |
+| worst setup slack | worst of the slow and fast corners, 5% derate | 48.67 | 48.67 | 48.67 | ns | at least 0 | OpenROAD flow |
+| worst hold slack | worst of the slow and fast corners, 5% derate | 0.1082 | 0.1082 | 0.1082 | ns | at least 0 | OpenROAD flow |
 <!-- end generated: logic verification -->
 
 ## Typical performance
@@ -157,5 +210,5 @@ da_core is drawn from the PDK's PCells by layout/da_core.py and measures 413 by 
 trim_sar is placed and routed by the PDK's stock OpenROAD flow.
 
 <!-- generated: routed logic; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
-Pending: `make datasheet` shows the routed block once the flow has run.
+![trim_sar after the stock OpenROAD flow](trim_sar_routed.png)
 <!-- end generated: routed logic -->
