@@ -19,8 +19,11 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 from picture import picture  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from leyra.model_netlist import logical_lines  # noqa: E402
+from leyra.model_netlist import spice_number as number  # noqa: E402
+
 GRID = 0.005
-SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
 
 METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
@@ -44,26 +47,12 @@ WIRE = 2.0       # width of a TopMetal1 link
 
 # netlists
 
-def number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk]?)", text.strip().lower())
-    if not match:
-        raise ValueError(f"cannot read the value {text!r}")
-    return float(match[1]) * SCALES[match[2]]
-
-
 def subcircuits(*paths):
     """{subcircuit: {instance: (nodes, model, {parameter: value})}}, names in lower case."""
     found = {}
     for path in paths:
-        lines = []
-        for line in Path(path).read_text().splitlines():
-            line = re.sub(r"(^|\s)\$.*$", "", line).strip()
-            if not line or line.startswith("*"):
-                continue
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
+        lines = [line.strip() for line in logical_lines(Path(path).read_text())]
+        lines = [line for line in lines if line and not line.startswith("*")]
         inside = None
         for line in lines:
             words = re.sub(r"\s*=\s*", "=", line).lower().split()
