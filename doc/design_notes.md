@@ -74,6 +74,8 @@ Each entry is a design failure met while building the circuit, with its cause an
 
 **Time step too small in single mismatch samples.** One of ten mismatch samples of the trim bench at ss_hot stopped at 2.15 us, and one of a hundred at tt stopped at 1.1 us, each on a clock edge in the middle of the search, with "Timestep too small" (after a singular-matrix warning on the internal nodes of the rppd models). A larger transient iteration limit alone mended the first and not the second. A shunt of 1 Tohm from every node to ground (`rshunt=1e12`), a smaller gmin or the trapezoidal method mended both. The benches use `itl4=100 rshunt=1e12`, which changes no device.
 
+**Maximum-input staircase read before the choke settled.** With 4 ns steps the peak Vce at -8 dBm and 6.5 GHz read 7 mV above a tone held for 40 ns, which put the maximum-input rating about 0.3 dB low at tt. Each step of rectified cell current rings on the choke with a period near 5 ns, and VCAS follows with a time constant of about 6 ns. Steps of 7 ns from -14 dBm come within 0.1 mV of the held tone.
+
 **Tool notes inside printed figures.** ngspice's notes on stderr landed in the middle of a printed voltage (`bias_c3 = 2.3309Note: ...`), so a model run at ss_hot failed to parse. The model bench writes stderr to a file of its own and scans both files for errors.
 
 **Inline comments in a deck reader.** A reader that strips ngspice's inline comments must cut only at `$` followed by white space. Cutting at a bare `$` removed `$&trim_code` from `alterparam`, and the held code came out empty.
