@@ -66,11 +66,28 @@ crossings: rtl layout
 	done; exit $$status
 
 # da_core's GDS and its picture, drawn afresh from the cell netlists; it runs no check, so a planted layout fault still builds
+# the series resistance of each wide path is kept beside the GDS, and tests/test_wiring.py holds it to its limit
 .PHONY: layout matching
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 layout:
 	mkdir -p build/gds
-	$(LAYOUT_PYTHON) layout/da_core.py build/gds/da_core.gds doc/da_core_layout.png
+	$(LAYOUT_PYTHON) layout/da_core.py build/gds/da_core.gds doc/da_core_layout.png > build/gds/da_core_wiring.txt
+	cat build/gds/da_core_wiring.txt
+
+# the sp bench at ss_hot, again with the wiring's resistance at the high corner put into the extraction, kept in runs/
+.PHONY: wiring-record
+WIRING_RUNS ?= build/signoff/wiring
+wiring-record: rtl layout
+	@mkdir -p runs; status=0; \
+	command="$(SIGNOFF) sim signoff/leyra.toml sp --corner ss_hot -j 1 --out $(WIRING_RUNS)"; \
+	changes=$$(git status --short benches cells rtl leyra layout | tr '\n' ' '); \
+	[ -z "$$changes" ] || changes="$$changes(diff sha256 $$(git diff HEAD -- benches cells rtl leyra layout | sha256sum | cut -c1-12))"; \
+	{ echo "$$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD), uncommitted: $${changes:-none}"; \
+	  echo "$$ $$command"; $$command 2>&1 | grep -E '^row '; \
+	  echo "$$ $(PYTHON) -m leyra.wired $(WIRING_RUNS)/spec/sp/ss_hot build/wiring/ss_hot build/gds/da_core_wiring.txt high"; \
+	  $(PYTHON) -m leyra.wired $(WIRING_RUNS)/spec/sp/ss_hot build/wiring/ss_hot build/gds/da_core_wiring.txt high; \
+	  echo "exit status $$?"; } > runs/wiring_ss_hot.txt 2>&1; \
+	cat runs/wiring_ss_hot.txt; grep -q '^exit status 0$$' runs/wiring_ss_hot.txt
 
 # the four gain cells of the drawn core against each other
 matching: layout

@@ -7,10 +7,10 @@ xg3 b3 c3 vcas vss gain_cell
 xg4 b4 c4 vcas vss gain_cell
 
 * base line capacitors
-xcb1 b1 vss cap_cmim w=10.15u l=10.15u  $ 156 fF; with the cell's input and 8 fF of drawn wiring the node holds the 212 fF section (extracted, tt)
-xcb2 b2 vss cap_cmim w=10.15u l=10.15u
-xcb3 b3 vss cap_cmim w=10.15u l=10.15u
-xcb4 b4 vss cap_cmim w=10.15u l=10.15u
+xcb1 b1 vss cap_cmim w=9.71u l=9.71u  $ 143 fF; with the cell's input and 20.5 fF of drawn wiring the node holds the 212 fF section (extracted, tt)
+xcb2 b2 vss cap_cmim w=9.71u l=9.71u
+xcb3 b3 vss cap_cmim w=9.71u l=9.71u
+xcb4 b4 vss cap_cmim w=9.71u l=9.71u
 
 * m-derived arms
 xcab0 pb0 ab0 cap_cmim w=6.48u l=6.48u  $ 64 fF, m C/2 with m = 0.6

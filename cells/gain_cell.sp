@@ -10,6 +10,6 @@ xrstop vcas base vss rppd w=1u l=0.5u b=0  $ 200 ohm keeps the four cascode base
 xcbp base vss cap_cmim w=25.8u l=25.8u  $ 1 pF, 5 ohm at 30 GHz
 
 * collector line capacitor
-xcd c vss cap_cmim w=11.35u l=11.35u  $ 195 fF; with the cascode's collector and 7.5 fF of drawn wiring the node holds 212 fF, as on the base line (extracted, tt)
+xcd c vss cap_cmim w=11.2u l=11.2u  $ 190 fF; with the cascode's collector and 11.9 fF of drawn wiring the node holds 212 fF, as on the base line (extracted, tt)
 
 .ends gain_cell

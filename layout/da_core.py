@@ -20,8 +20,10 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 from picture import picture  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from leyra.model_netlist import logical_lines  # noqa: E402
-from leyra.model_netlist import spice_number as number  # noqa: E402
+from leyra import wiring  # noqa: E402
+from leyra.netlist_reader import logical_lines  # noqa: E402
+from leyra.netlist_reader import spice_number as number  # noqa: E402
+from leyra.wiring import LEVELS, Route  # noqa: E402
 
 GRID = 0.005
 
@@ -39,10 +41,27 @@ VIAS = {
 }
 
 GAP = 1.0        # between device outlines
-TIGHT = 0.6      # between the two transistors and their resistor
-PAD = 2.0        # side of a via stack
+TIGHT = 0.6      # between the two transistors
+SPACE = 0.3      # between separate pieces of one metal
 RAIL = 2.0       # height of a vss rail
-WIRE = 2.0       # width of a TopMetal1 link
+LINK = 0.5       # Metal1 from a resistor head to its stack
+
+# wide paths: every RF and emitter path is a short, wide strap and a full via array on every level
+BASE_PAD = 7.0          # side of the stack on each base line node
+BASE_BAR = 4.0          # Metal1 under the input device's base strip, strip included
+EMITTER_PAD = 2.0       # Metal1 grown above the degeneration's head to hold its via array
+CASCODE_BAR = 3.0       # Metal1 under the cascode's base strip
+CASCODE_PAD = 6.0       # side of the stack on the cascode base
+COLLECTOR_PAD = 4.0     # height of the stack on each collector line node
+TERMINATION_PAD = 8.0   # side of the stacks at both heads of each termination
+
+# series resistance allowed in the drawn wiring
+BASE_LIMIT = 1.0         # rb of the input device is about 15 ohm
+EMITTER_LIMIT = 0.5      # 5% of the degeneration
+TERMINATION_LIMIT = 1.0  # 2% of the termination
+
+LEVEL_NAMES = dict(zip(METALS, LEVELS))
+VIA_NAMES = dict(zip(METALS[:-1], wiring.VIAS))
 
 
 # netlists
@@ -152,14 +171,17 @@ class Canvas:
             for j in range(counts[1]):
                 x, y = left + i * (side + space), bottom + j * (side + space)
                 self.box(target, layer, x, y, x + side, y + side)
+        return counts[0] * counts[1]
 
-    def stack(self, target, box, bottom, top):
-        """Metal on every level from bottom to top over box, joined by via arrays."""
+    def stack(self, target, box, bottom, top, route=None):
+        """Metal on every level from bottom to top over box, joined by via arrays, each added to route."""
         levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
         for level in levels:
             self.box(target, level, box.left, box.bottom, box.right, box.top)
             if level != top:
-                self.vias(target, level, box)
+                count = self.vias(target, level, box)
+                if route is not None:
+                    route.vias(VIA_NAMES[level], count)
         return box
 
     def label(self, target, layer, text, box):
@@ -230,87 +252,116 @@ def rail(canvas, target, x1, x2, y):
     return box
 
 
-def wire(canvas, target, layer, box, towards, width=WIRE):
-    """A straight wire from box to the box towards, level with box and as wide as given."""
-    middle = box.center()
-    if towards.left > box.right or towards.right < box.left:
-        x1, x2 = (box.left, towards.center().x) if towards.left > box.right else (towards.center().x, box.right)
-        return canvas.box(target, layer, x1, middle.y - width / 2, x2, middle.y + width / 2)
-    y1, y2 = (box.bottom, towards.center().y) if towards.bottom > box.top else (towards.center().y, box.top)
-    return canvas.box(target, layer, middle.x - width / 2, y1, middle.x + width / 2, y2)
+def link(canvas, target, layer, first, second, route=None):
+    """A straight strap between two boxes, as wide as their overlap across it, added to route."""
+    if first.right < second.left or second.right < first.left:
+        left, right = sorted((first, second), key=lambda box: box.left)
+        low, high = max(first.bottom, second.bottom), min(first.top, second.top)
+        strap = canvas.box(target, layer, left.right, low, right.left, high)
+        length, width = strap.width(), strap.height()
+    else:
+        lower, upper = sorted((first, second), key=lambda box: box.bottom)
+        low, high = max(first.left, second.left), min(first.right, second.right)
+        strap = canvas.box(target, layer, low, lower.top, high, upper.bottom)
+        length, width = strap.height(), strap.width()
+    if width < 1.0:
+        raise ValueError(f"the boxes {first} and {second} overlap by only {width:g} um across their link")
+    if route is not None:
+        route.strap(LEVEL_NAMES[layer], length, width)
+    return strap
 
 
 # the gain cell
 
 def gain_cell(canvas, devices, line_cap):
-    """One gain cell with its pieces of the vss and vcas rails. Its left column holds Cd under the upper
-    rail and leaves room for a base line capacitor of line_cap's outline on the lower rail."""
+    """One gain cell with its pieces of the vss and vcas rails, and the routes of its base feed and emitter.
+    Its left column holds Cd under the upper rail and leaves room for a base line capacitor of line_cap's
+    outline on the lower rail."""
     names = ("xq1", "xre", "xq2", "xrstop", "xcbp", "xcd")
     if sorted(devices) != sorted(names):
         raise ValueError(f"gain_cell holds {', '.join(devices)}, where the layout draws {', '.join(names)}")
     cell = canvas.layout.create_cell("gain_cell")
     q1, re_, q2, stop, bypass, cd = (canvas.pcell(devices[name]) for name in names)
+    base_route = Route("base_feed", BASE_LIMIT)
+    emitter_route = Route("emitter", EMITTER_LIMIT)
+    collector_route = Route("collector_feed")
+    cascode_route = Route("cascode_base")
+    cd_route = Route("cd_link")
 
     # transistor column, bottom up
+    # the input device stands high enough over its degeneration for the emitter's via pad and the base bar
     column = max(cd.outline.width(), line_cap.width())
     b_x = column + GAP
-    middle = b_x + PAD + GAP + max(part.outline.width() for part in (q1, re_, q2)) / 2
+    middle = b_x + BASE_PAD + GAP + max(part.outline.width() for part in (q1, re_, q2)) / 2
     re_ = canvas.put(cell, re_, centre_x=middle, bottom=RAIL + GAP)
-    q1 = canvas.at(cell, q1, middle - q1.emitter.center().x, re_.outline.top + TIGHT - q1.outline.bottom)
-    q2 = canvas.at(cell, q2, middle - q2.emitter.center().x, q1.outline.top + TIGHT - q2.outline.bottom)
+    head = re_.high
+    bar_bottom = head.top + EMITTER_PAD + SPACE
+    q1 = canvas.at(cell, q1, middle - q1.emitter.center().x, bar_bottom + BASE_BAR - q1.base.top)
+    q2_y = q1.outline.top + TIGHT - q2.outline.bottom
+    q2 = canvas.at(cell, q2, middle - q2.emitter.center().x, q2_y)
 
-    # degeneration to rail and emitter
-    canvas.box(cell, METAL1, re_.low.left, RAIL - 0.1, re_.low.right, re_.low.top)
-    lead = canvas.box(cell, METAL2, max(q1.emitter.left, re_.high.left), re_.high.bottom,
-                      min(q1.emitter.right, re_.high.right), q1.emitter.bottom + 0.3)
-    canvas.vias(cell, METAL1, db.DBox(lead.left, re_.high.bottom, lead.right, re_.high.top))
+    # degeneration to the lower rail
+    low = re_.low
+    foot = canvas.box(cell, METAL1, low.left, RAIL - 0.1, low.right, low.top)
+    emitter_route.strap("Metal1", low.bottom - RAIL, foot.width())
+
+    # emitter over a via pad on the degeneration's head
+    lead_left, lead_right = max(q1.emitter.left, head.left), min(q1.emitter.right, head.right)
+    pad = canvas.box(cell, METAL1, head.left, head.bottom, head.right, head.top + EMITTER_PAD)
+    vias = db.DBox(lead_left, pad.bottom, lead_right, pad.top)
+    emitter_route.vias("Via1", canvas.vias(cell, METAL1, vias))
+    canvas.box(cell, METAL2, lead_left, pad.bottom, lead_right, q1.emitter.bottom + 0.3)
+    emitter_route.strap("Metal2", q1.emitter.bottom - pad.top, lead_right - lead_left)
+
+    # base line node, its stack beside the input device and a wide bar under the base strip
+    b_pad = canvas.stack(cell, db.DBox(b_x, bar_bottom, b_x + BASE_PAD, bar_bottom + BASE_PAD), METAL1, TOPMETAL1, base_route)
+    bar = canvas.box(cell, METAL1, b_pad.right - 0.1, bar_bottom, q1.base.right, q1.base.top)
+    base_route.strap("Metal1", q1.base.center().x - b_pad.right, bar.height())
 
     # mid node on Metal2
     strip = db.DBox(q2.emitter.left, q1.collector.bottom, q2.emitter.right, q1.collector.top)
     canvas.box(cell, METAL2, strip.left, strip.bottom, strip.right, q2.emitter.bottom + 0.3)
     canvas.vias(cell, METAL1, strip)
 
-    # base line node
-    y = q1.base.center().y
-    b_pad = canvas.stack(cell, db.DBox(b_x, y - PAD / 2, b_x + PAD, y + PAD / 2), METAL1, TOPMETAL1)
-    canvas.box(cell, METAL1, b_pad.right - 0.1, q1.base.bottom, q1.base.left + 0.1, q1.base.top)
-
     # collector line node
-    x, y = q2.collector.center().x, q2.outline.top + 0.3
-    c_pad = canvas.stack(cell, db.DBox(x - PAD / 2, y, x + PAD / 2, y + PAD), METAL1, TOPMETAL1)
-    canvas.box(cell, METAL1, c_pad.left, q2.collector.bottom, c_pad.right, c_pad.bottom + 0.1)
+    c_pad = db.DBox(q2.collector.left, q2.outline.top + SPACE, q2.collector.right, q2.outline.top + SPACE + COLLECTOR_PAD)
+    canvas.box(cell, METAL1, c_pad.left, q2.collector.bottom, c_pad.right, c_pad.bottom)
+    collector_route.strap("Metal1", c_pad.bottom - q2.collector.top, c_pad.width())
+    canvas.stack(cell, c_pad, METAL1, TOPMETAL1, collector_route)
 
-    # cascode base and stopper
-    right = max(part.outline.right for part in (q1, re_, q2))
-    stop = canvas.at(cell, stop, right + GAP - stop.outline.left, q2.base.center().y - stop.high.center().y)
-    y = q2.base.center().y
-    base_pad = canvas.stack(cell, db.DBox(stop.outline.right + GAP, y - PAD / 2, stop.outline.right + GAP + PAD, y + PAD / 2),
-                            METAL1, TOPMETAL1)
-    canvas.box(cell, METAL1, q2.base.right - 0.1, q2.base.bottom, base_pad.left + 0.1, q2.base.top)
+    # vcas rail on Metal3, under the cascode's base bar
+    cascode_bottom = q2.base.top - CASCODE_BAR
+    vcas_y = cascode_bottom - SPACE - 0.5
+    right = max(part.outline.right for part in (q1, q2))
 
-    # vcas rail on Metal3
-    vcas_y = (q1.outline.top + q2.outline.bottom) / 2
-    vcas_pad = db.DBox(stop.low.left, vcas_y - 0.5, stop.low.right, vcas_y + 0.5)
-    canvas.box(cell, METAL1, stop.low.left, vcas_pad.bottom, stop.low.right, stop.low.top)
-    canvas.stack(cell, vcas_pad, METAL1, METAL3)
+    # cascode base, its bar, stack and stopper
+    base_pad = db.DBox(right + GAP, cascode_bottom, right + GAP + CASCODE_PAD, cascode_bottom + CASCODE_PAD)
+    canvas.box(cell, METAL1, q2.base.left, cascode_bottom, base_pad.left + 0.1, q2.base.top)
+    cascode_route.strap("Metal1", base_pad.left - q2.base.center().x, q2.base.top - cascode_bottom)
+    canvas.stack(cell, base_pad, METAL1, TOPMETAL1, cascode_route)
+    stop = canvas.at(cell, stop, base_pad.right + GAP - stop.outline.left, vcas_y - stop.low.center().y)
+    canvas.box(cell, METAL1, base_pad.right - 0.1, stop.high.bottom, stop.high.right, stop.high.top)
+    canvas.stack(cell, db.DBox(stop.low.left, vcas_y - 0.5, stop.low.right, vcas_y + 0.5), METAL1, METAL3)
 
     # cascode base bypass
-    bypass = canvas.put(cell, bypass, left=base_pad.right + GAP, bottom=RAIL)
-    wire(canvas, cell, TOPMETAL1, base_pad, bypass.plate)
+    bypass = canvas.put(cell, bypass, left=stop.outline.right + GAP, bottom=RAIL)
+    link(canvas, cell, TOPMETAL1, base_pad, bypass.plate, cascode_route)
 
     # Cd under the upper rail
     upper = max(c_pad.top + GAP, bypass.outline.top, RAIL + line_cap.height() + GAP + cd.outline.height())
     cd = canvas.put(cell, cd, right=column, top=upper)
-    wire(canvas, cell, TOPMETAL1, c_pad, cd.plate)
+    link(canvas, cell, TOPMETAL1, c_pad, cd.plate, cd_route)
 
     width = bypass.outline.right + GAP
     rail(canvas, cell, 0, width, 0)
     rail(canvas, cell, 0, width, upper)
     vcas = canvas.stack(cell, db.DBox(0, vcas_y - 0.5, width, vcas_y + 0.5), METAL3, METAL3)
-    return cell, {"b": b_pad, "c": c_pad, "vcas": vcas, "width": width, "height": upper + RAIL}
+    routes = {"base": base_route, "emitter": emitter_route, "collector": collector_route, "cd": cd_route, "cascode": cascode_route}
+    return cell, {"b": b_pad, "c": c_pad, "vcas": vcas, "width": width, "height": upper + RAIL, "routes": routes}
 
 
 def draw(gain_netlist="cells/gain_cell.sp", core_netlist="cells/da_core.sp"):
+    """The drawn core and the routes of its wide paths."""
     circuits = subcircuits(gain_netlist, core_netlist)
     devices, core = circuits["gain_cell"], dict(circuits["da_core"])
     canvas = Canvas()
@@ -334,6 +385,7 @@ def draw(gain_netlist="cells/gain_cell.sp", core_netlist="cells/da_core.sp"):
     widest = db.DBox(0, 0, max(cap.outline.width() for cap in line_caps), max(cap.outline.height() for cap in line_caps))
     gain, places = gain_cell(canvas, devices, widest)
     pitch = places["width"]
+    routes = dict(places["routes"])
 
     # four cells at one pitch
     for k, name in enumerate(cells):
@@ -344,7 +396,9 @@ def draw(gain_netlist="cells/gain_cell.sp", core_netlist="cells/da_core.sp"):
         top.insert(db.DCellInstArray(gain.cell_index(), db.DTrans(x, 0)))
         b_pad, c_pad = (places[node].moved(db.DVector(x, 0)) for node in "bc")
         cap = canvas.put(top, line_caps[k], left=x + widest.width() - line_caps[k].outline.width(), bottom=RAIL)
-        wire(canvas, top, TOPMETAL1, b_pad, cap.plate)
+        line_route = Route(f"line_cap{k + 1}")
+        link(canvas, top, TOPMETAL1, cap.plate, b_pad, line_route)
+        routes[f"line_cap{k + 1}"] = line_route
         canvas.label(top, TOPMETAL1, f"b{k + 1}", b_pad)
         canvas.label(top, TOPMETAL1, f"c{k + 1}", c_pad)
     strip = db.DBox(0, 0, 4 * pitch, places["height"])
@@ -352,56 +406,75 @@ def draw(gain_netlist="cells/gain_cell.sp", core_netlist="cells/da_core.sp"):
     canvas.label(top, METAL1, "vss", db.DBox(0, 0, pitch, RAIL))
 
     # terminations and their bypasses
-    row = -GAP - PAD
     left = canvas.row(top, parts(["tc", "vss"]), 0, 0)
     right = canvas.row(top, parts(["vb1", "vss"]), strip.right, 0, leftwards=True)
-    ends(canvas, top, parts(["pc0", "tc"], "rsil")[0], "pc0", "tc", left, parts(["pc0", "ac0"])[0], "ac0", row, False)
-    ends(canvas, top, parts(["pb5", "vb1"], "rsil")[0], "pb5", "vb1", right, parts(["pb5", "ab5"])[0], "ab5", row, True)
+    routes["collector_termination"] = ends(canvas, top, "collector", parts(["pc0", "tc"], "rsil")[0], "pc0", "tc", left,
+                                           parts(["pc0", "ac0"])[0], "ac0", False)
+    routes["base_termination"] = ends(canvas, top, "base", parts(["pb5", "vb1"], "rsil")[0], "pb5", "vb1", right,
+                                      parts(["pb5", "ab5"])[0], "ab5", True)
 
     # DC blocks and end arms
     block_in = canvas.put(top, parts(["pb0", "rfin"])[0], right=strip.left - GAP, top=strip.top)
     block_out = canvas.put(top, parts(["pc5", "rfout"])[0], left=strip.right + GAP, top=strip.top)
     for block, arm_nodes, port in ((block_in, ["pb0", "ab0"], "rfin"), (block_out, ["pc5", "ac5"], "rfout")):
         arm = canvas.put(top, parts(arm_nodes)[0], centre_x=block.outline.center().x, top=block.outline.bottom - GAP)
-        canvas.box(top, TOPMETAL1, arm.plate.center().x - WIRE / 2, arm.plate.center().y,
-                   arm.plate.center().x + WIRE / 2, block.plate.center().y)
+        block_route = Route(f"{port}_block")
+        link(canvas, top, TOPMETAL1, arm.plate, block.plate, block_route)
+        routes[f"{port}_block"] = block_route
         canvas.label(top, TOPMETAL1, arm_nodes[0], arm.plate)
         canvas.label(top, METAL5, arm_nodes[1], arm.bottom_plate)
         canvas.label(top, METAL5, port, block.bottom_plate)
 
     if core:
         raise ValueError(f"{core_netlist} holds {', '.join(core)}, which the layout does not place")
-    return canvas, top
+    return canvas, top, routes
 
 
-def ends(canvas, top, resistor, outer, inner, bypasses, arm, arm_node, y, leftwards):
-    """A termination standing below the lower rail beside its bypasses, its inner head on a stack joined to
-    the bypasses' plates and its outer head on a stack joined to the arm."""
+def ends(canvas, top, name, resistor, outer, inner, bypasses, arm, arm_node, leftwards):
+    """A termination standing below the lower rail beside its bypasses, with a stack over each head: the
+    outer one joined to the arm and the line end, the inner one to the bypasses' plates. Returns the route
+    from the line end through both stacks to the farther bypass plate."""
+    route = Route(f"{name}_termination", TERMINATION_LIMIT)
     edge = bypasses[-1].outline
-    inner_x = edge.left - GAP - PAD if leftwards else edge.right + GAP
-    resistor_x = inner_x - GAP - resistor.outline.width() if leftwards else inner_x + PAD + GAP
-    placed = canvas.put(top, resistor, left=resistor_x, top=y)
-    inner_pad = canvas.stack(top, db.DBox(inner_x, placed.low.center().y - PAD / 2, inner_x + PAD,
-                                          placed.low.center().y + PAD / 2), METAL1, TOPMETAL1)
-    wire(canvas, top, METAL1, placed.low, inner_pad, placed.low.height())
-    for plate in bypasses:
-        wire(canvas, top, TOPMETAL1, inner_pad, plate.plate)
-    outer_x = resistor_x - GAP - PAD if leftwards else placed.outline.right + GAP
-    outer_pad = canvas.stack(top, db.DBox(outer_x, placed.high.center().y - PAD / 2, outer_x + PAD,
-                                          placed.high.center().y + PAD / 2), METAL1, TOPMETAL1)
-    wire(canvas, top, METAL1, placed.high, outer_pad, placed.high.height())
-    arm_x = outer_x - GAP - arm.outline.width() if leftwards else outer_x + PAD + GAP
+    column = edge.left - GAP - TERMINATION_PAD if leftwards else edge.right + GAP
+    outer_pad = db.DBox(column, -GAP - TERMINATION_PAD, column + TERMINATION_PAD, -GAP)
+    placed = canvas.put(top, resistor, centre_x=outer_pad.center().x, top=outer_pad.bottom - LINK)
+    inner_top = placed.low.bottom - LINK
+    inner_pad = db.DBox(column, inner_top - TERMINATION_PAD, column + TERMINATION_PAD, inner_top)
+
+    # line end to the outer head
+    canvas.stack(top, outer_pad, METAL1, TOPMETAL1, route)
+    link(canvas, top, METAL1, placed.high, outer_pad, route)
+
+    # inner head to the bypasses
+    link(canvas, top, METAL1, placed.low, inner_pad, route)
+    canvas.stack(top, inner_pad, METAL1, TOPMETAL1, route)
+    near = bypasses[-1]
+    link(canvas, top, TOPMETAL1, inner_pad, near.plate, route)
+    for first, second in zip(bypasses[::-1], bypasses[-2::-1]):
+        route.strap("TopMetal1", first.plate.width(), first.plate.height())
+        link(canvas, top, TOPMETAL1, first.plate, second.plate, route)
+
+    # arm beside the outer stack
+    arm_x = column - GAP - arm.outline.width() if leftwards else column + TERMINATION_PAD + GAP
     arm = canvas.put(top, arm, left=arm_x, top=outer_pad.top)
-    wire(canvas, top, TOPMETAL1, outer_pad, arm.plate)
+    link(canvas, top, TOPMETAL1, outer_pad, arm.plate)
     canvas.label(top, TOPMETAL1, outer, outer_pad)
     canvas.label(top, TOPMETAL1, inner, inner_pad)
     canvas.label(top, METAL5, arm_node, arm.bottom_plate)
+    return route
+
+
+def resistances(routes, rules):
+    """One line a route, with its series resistance at both corners of the extraction rules."""
+    return [route.line(rules) for route in routes.values()]
 
 
 if __name__ == "__main__":
     gds, png = Path(sys.argv[1]), Path(sys.argv[2]) if len(sys.argv) > 2 else None
-    canvas, top = draw()
+    canvas, top, routes = draw()
     gds.parent.mkdir(parents=True, exist_ok=True)
     canvas.layout.write(str(gds))
+    print("\n".join(resistances(routes, wiring.read_rules())))
     if png:
         picture(gds, png, "generated by layout/da_core.py (make layout) from cells/gain_cell.sp and cells/da_core.sp")

@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model_fit
-from .model_netlist import definitions, devices, flatten, instance_nets, logical_lines, spice_number, split_instance, subcircuit_names, without_subcircuits
+from .netlist_reader import definitions, devices, flatten, instance_nets, logical_lines, spice_number, split_instance, subcircuit_names, without_subcircuits
 from .readers import MeasurementError, wrdata
 
 ROOT = Path(__file__).resolve().parent.parent

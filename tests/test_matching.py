@@ -46,7 +46,7 @@ def test_half_line_capacitor_is_caught(drawn, tmp_path):
 
     problems = matching.check(altered(drawn, tmp_path / "half.gds", halve))
     assert len(problems) == 1
-    assert problems[0].startswith("cell 3 differs from cell 1: cmim (10.15 x 5.075 um)")
+    assert problems[0].startswith("cell 3 differs from cell 1: cmim (9.71 x 4.855 um)")
 
 
 def test_moved_cell_is_caught(drawn, tmp_path):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from leyra import model_fit
-from leyra.model_netlist import flatten, instance_nets, spice_number, subcircuit_names, without_subcircuits
+from leyra.netlist_reader import flatten, instance_nets, spice_number, subcircuit_names, without_subcircuits
 from leyra.readers import MeasurementError
 
 GHZ = 1e9

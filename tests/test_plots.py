@@ -1,23 +1,9 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from leyra import compression, figures, plot_trim, plots
+from leyra import compression, figures, max_input, plot_trim, plots
 from leyra.readers import MeasurementError
 
-ROOT = Path(__file__).parent.parent
-
-
-def load_max_input():
-    spec = importlib.util.spec_from_file_location("max_input", ROOT / "benches" / "max_input.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-max_input = load_max_input()
 
 
 def write_table(path, scale, columns):

@@ -1,6 +1,6 @@
 """Maximum RF input from the staircase that benches/max_input.sp wrote.
 
-    PYTHONPATH=. python3 benches/max_input.py [FOLDER]
+    python3 -m leyra.max_input [FOLDER]
 
 The rating is the available input power at which the largest peak Vce of any HBT reaches 1.5 V,
 interpolated in dBm between the two steps that bracket it. Each step is read over its last whole
@@ -13,9 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from leyra import compression
-from leyra.figures import steps
-from leyra.readers import MeasurementError, wrdata
+from . import compression
+from .figures import steps
+from .readers import MeasurementError, wrdata
 
 LIMIT_V = 1.5
 READ_SECONDS = 1.3e-9

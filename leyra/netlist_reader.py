@@ -1,4 +1,4 @@
-"""Reading the project's netlists for the model bench: decks with their includes, instances and values."""
+"""Reading the project's netlists, for the model bench and the layout scripts: decks with their includes, instances and values."""
 
 import re
 from pathlib import Path
