@@ -74,6 +74,20 @@ layout:
 	$(LAYOUT_PYTHON) layout/da_core.py build/gds/da_core.gds doc/da_core_layout.png > build/gds/da_core_wiring.txt
 	cat build/gds/da_core_wiring.txt
 
+# one record of a run in runs/: its date, commit and uncommitted changes, command, output and exit status
+define record
+	@mkdir -p runs; changes=$$(git status --short benches cells rtl leyra layout signoff | tr '\n' ' '); \
+	[ -z "$$changes" ] || changes="$$changes(diff sha256 $$(git diff HEAD -- benches cells rtl leyra layout signoff | sha256sum | cut -c1-12))"; \
+	{ echo "$$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD), uncommitted: $${changes:-none}"; \
+	  echo "$$ $(2)"; $(2) 2>&1; echo "exit status $$?"; } > $(1); \
+	cat $(1); grep -q '^exit status 0$$' $(1)
+endef
+
+# the transistors' two-tone test at tt, beside the model's IIP3
+.PHONY: two-tone
+two-tone: rtl layout
+	$(call record,runs/two_tone_tt.txt,$(SIGNOFF) sim signoff/ratings/ratings.toml two_tone --corner tt -j 1 --out build/signoff/two_tone)
+
 # the sp bench at ss_hot, again with the wiring's resistance at the high corner put into the extraction, kept in runs/
 .PHONY: wiring-record
 WIRING_RUNS ?= build/signoff/wiring

@@ -1,6 +1,6 @@
 """Figures of the benches that a deck can't print by itself, from the tables it wrote in its run folder.
 
-    python3 -m leyra.figures sp|noise|p1db|system [FOLDER]
+    python3 -m leyra.figures sp|noise|p1db|system|two_tone [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR. Each figure is printed as 'name = number'. Anything missing or
 unreadable ends the run with exit code 1 and a line that starts with 'error:'.
@@ -12,13 +12,17 @@ from pathlib import Path
 
 import numpy as np
 
-from . import compression, noise, twoport
+from . import compression, model_fit, noise, twoport
 from .readers import MeasurementError, wrdata
 
 TONE_HZ = 6.5e9
 SETTLE_PERIODS = 6
 READ_PERIODS = 12
 SYSTEM_PERIODS = 16
+TWO_TONE_HZ = (6.0e9, 6.1e9)
+PRODUCTS_HZ = (5.9e9, 6.2e9)
+TWO_TONE_WINDOW = (5e-9, 15e-9)
+TWO_TONE_DBM = (-30.0, -20.0)
 
 
 def sp(folder):
@@ -85,7 +89,21 @@ def system(folder):
     return {"gain_db": float(20 * np.log10(out / (emf / 2))), "pin_dbm": compression.dbm(emf / 2), "pout_dbm": compression.dbm(out)}
 
 
-BENCHES = {"sp": sp, "noise": noise_figures, "p1db": p1db, "system": system}
+def two_tone(folder):
+    """IIP3 at each level, from the worse side's fundamental and third-order product, and the products' slope."""
+    found, products = {}, []
+    for level in TWO_TONE_DBM:
+        time, (output,) = wrdata(folder / f"two_tone_m{abs(level):g}.dat", 1)
+        amplitudes = model_fit.tones(time, output, [*TWO_TONE_HZ, *PRODUCTS_HZ], *TWO_TONE_WINDOW)
+        low, high, low_product, high_product = (model_fit.dbm(abs(value)) for value in amplitudes)
+        found[f"iip3_m{abs(level):g}_dbm"] = model_fit.two_tone(level, low, high, low_product, high_product)
+        products.append((low_product, high_product))
+    slopes = [model_fit.slope(*TWO_TONE_DBM, products[0][side], products[1][side]) for side in (0, 1)]
+    found["im3_slope"] = max(slopes, key=lambda value: abs(value - 3))
+    return found
+
+
+BENCHES = {"sp": sp, "noise": noise_figures, "p1db": p1db, "system": system, "two_tone": two_tone}
 
 
 def main(arguments):

@@ -127,3 +127,39 @@ def test_system_gain_ignores_the_search(tmp_path):
     rows = [f"{t:.12e} {s:.9e} {t:.12e} {o:.9e}" for t, s, o in zip(time, source, output)]
     (tmp_path / "system.dat").write_text("\n".join(rows) + "\n")
     assert figures.system(tmp_path)["gain_db"] == pytest.approx(20 * np.log10(8), abs=0.01)
+
+
+
+def write_two_tone(folder, gain_db, iip3_low_dbm, iip3_high_dbm, slope=3.0):
+    """Two tones and their products, set so that each side's intercept at -30 dBm is as asked."""
+    time = np.linspace(0, 15e-9, 15001)
+    for level in (-30.0, -20.0):
+        output = np.zeros_like(time)
+        for tone_hz, product_hz, iip3 in ((6.0e9, 5.9e9, iip3_low_dbm), (6.1e9, 6.2e9, iip3_high_dbm)):
+            product = (-30.0 + gain_db) - 2 * (iip3 + 30.0) + slope * (level + 30.0)
+            output += np.sqrt(0.1 * 10 ** ((level + gain_db) / 10)) * np.sin(2 * np.pi * tone_hz * time)
+            output += np.sqrt(0.1 * 10 ** (product / 10)) * np.sin(2 * np.pi * product_hz * time + 0.3)
+        rows = "\n".join(f"{t:.12e} {v:.12e}" for t, v in zip(time, output))
+        (folder / f"two_tone_m{abs(level):g}.dat").write_text(rows + "\n")
+
+
+@pytest.mark.parametrize("low, high", [(1.5, 4.0), (4.0, 1.5)])
+def test_two_tone_takes_the_worse_side(tmp_path, low, high):
+    write_two_tone(tmp_path, 11.0, low, high)
+    found = figures.two_tone(tmp_path)
+    assert found["iip3_m30_dbm"] == pytest.approx(1.5, abs=0.01)
+    assert found["iip3_m20_dbm"] == pytest.approx(1.5, abs=0.01)
+    assert found["im3_slope"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_two_tone_slope_off_three_is_printed(tmp_path):
+    write_two_tone(tmp_path, 11.0, 2.0, 2.0, slope=2.0)
+    found = figures.two_tone(tmp_path)
+    assert found["im3_slope"] == pytest.approx(2.0, abs=0.01)
+    assert found["iip3_m20_dbm"] == pytest.approx(7.0, abs=0.02)
+
+
+def test_two_tone_missing_level_fails(tmp_path):
+    write_two_tone(tmp_path, 11.0, 2.0, 2.0)
+    (tmp_path / "two_tone_m20.dat").unlink()
+    assert figures.main(["two_tone", str(tmp_path)]) == 1
