@@ -33,7 +33,7 @@ vrst rst_source 0 pwl(0 0 200n 0 200.1n {vddl})
 rrst rst_source rst_n 1k
 vtrim trim_source 0 pwl(0 0 500n 0 500.1n {vddl})
 rtrim trim_source trim_en 1k
-xlogic clk rst_n trim_en cmp cmp_clk code4 code3 code2 code1 code0 done range_end vddl 0 trim_sar
+xlogic clk rst_n trim_en 0 cmp cmp_clk code4 code3 code2 code1 code0 done range_end vddl 0 trim_sar
 xloop vref sense cmp_clk cmp vddl 0 strongarm
 
 * dac stand-in

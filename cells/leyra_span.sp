@@ -19,6 +19,6 @@ xlines pb0 b1 b2 b3 b4 pb5 ab0 ab5 pc0 c1 c2 c3 c4 pc5 ac0 ac5 vcc vss da_lines
 xdivider vcc vcas vss cascode_divider
 xdac vcc vddl vss code4 code3 code2 code1 code0 iref vb1 vsense vref bias_dac
 xcomparator vref vsense cmp_clk cmp vddl vss strongarm
-xlogic clk rst_n trim_en cmp cmp_clk code4 code3 code2 code1 code0 done range_end vddl vss trim_sar
+xlogic clk rst_n trim_en vss cmp cmp_clk code4 code3 code2 code1 code0 done range_end vddl vss trim_sar
 
 .ends leyra_span

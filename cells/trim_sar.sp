@@ -1,4 +1,4 @@
-.subckt trim_sar clk rst_n trim_en cmp cmp_clk code4 code3 code2 code1 code0 done range_end vddl vss
+.subckt trim_sar clk rst_n trim_en bypass cmp cmp_clk code4 code3 code2 code1 code0 done range_end vddl vss
 
 * trim_hold < 0 runs the search in Icarus through d_cosim. A bench that needs a second analysis
 * sets trim_hold to the found code with alterparam and reset, because the Icarus shim can run
@@ -6,11 +6,11 @@
 .if (trim_hold < 0)
 
 * one threshold at vddl/2, because a band between in_low and in_high gives x, and 0 to x to 1 is two posedges
-abridge_in [clk rst_n trim_en cmp] [clk_bit rst_n_bit trim_en_bit cmp_bit] trim_sar_threshold
+abridge_in [clk rst_n trim_en bypass cmp] [clk_bit rst_n_bit trim_en_bit bypass_bit cmp_bit] trim_sar_threshold
 .model trim_sar_threshold adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p
 
-* pins_in = {clk, rst_n, trim_en, cmp}, pins_out = {cmp_clk, range_end, done, code[4:0]}, first listed is the msb
-acosim [clk_bit rst_n_bit trim_en_bit cmp_bit]
+* pins_in = {clk, rst_n, trim_en, bypass, cmp}, pins_out = {cmp_clk, range_end, done, code[4:0]}, first listed is the msb
+acosim [clk_bit rst_n_bit trim_en_bit bypass_bit cmp_bit]
 + [cmp_clk_bit range_end_bit done_bit code4_bit code3_bit code2_bit code1_bit code0_bit] trim_sar_logic
 .model trim_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/trim_sar.vvp"]
 
@@ -74,13 +74,14 @@ xdriveclock cmp_clk cmp_clk_level vddl vss sg13g2_buf_2
 xw1 clk vss cparasitic c=3f
 xw2 rst_n vss cparasitic c=3f
 xw3 trim_en vss cparasitic c=3f
-xw4 cmp vss cparasitic c=3f
-xw5 code4 vss cparasitic c=5f
-xw6 code3 vss cparasitic c=5f
-xw7 code2 vss cparasitic c=5f
-xw8 code1 vss cparasitic c=5f
-xw9 code0 vss cparasitic c=5f
-xw10 done vss cparasitic c=5f
-xw11 range_end vss cparasitic c=5f
-xw12 cmp_clk vss cparasitic c=5f
+xw4 bypass vss cparasitic c=3f
+xw5 cmp vss cparasitic c=3f
+xw6 code4 vss cparasitic c=5f
+xw7 code3 vss cparasitic c=5f
+xw8 code2 vss cparasitic c=5f
+xw9 code1 vss cparasitic c=5f
+xw10 code0 vss cparasitic c=5f
+xw11 done vss cparasitic c=5f
+xw12 range_end vss cparasitic c=5f
+xw13 cmp_clk vss cparasitic c=5f
 .ends trim_sar

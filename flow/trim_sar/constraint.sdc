@@ -9,8 +9,8 @@ set_clock_transition 0.1 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# reset and trim enable change half a period after the rising edge; trim_en is synchronised
-set_input_delay -clock clk 50 [get_ports {rst_n trim_en}]
+# reset, trim enable and bypass change half a period after the rising edge; trim_en and bypass are synchronised
+set_input_delay -clock clk 50 [get_ports {rst_n trim_en bypass}]
 
 # the comparator's clock leaves by cmp_clk, and its decision comes back on cmp within a few ns
 create_generated_clock -name cmp_clk -source [get_ports clk] -combinational [get_ports cmp_clk]

@@ -2,9 +2,12 @@
 
 // bias_dac replica into Rsense and IREF into Rref, read by the strongarm
 module sense_model #(
-  parameter real PERIOD = 100.0
+  parameter real PERIOD = 100.0,
+  parameter real CUT_DELAY = 20.0,
+  parameter real RETURN_DELAY = 100.0
 ) (
   input  logic [4:0] code,
+  input  logic       bypass,
   input  logic       cmp_clk,
   output logic       cmp
 );
@@ -23,6 +26,7 @@ module sense_model #(
   real offset = 0.0;
 
   logic [4:0] settled_code;
+  logic       reference_cut = 1'b0;
   real held_time = -1.0;
   int held_index = 0;
   int run_index = 0;
@@ -42,6 +46,14 @@ module sense_model #(
   always @(code)
     settled_code <= #(DAC_SETTLE) code;
 
+  // bypass cuts the unit reference, so the replica falls to zero long before the logic sees bypass
+  always @(bypass)
+    reference_cut <= #(bypass === 1'b1 ? CUT_DELAY : RETURN_DELAY) (bypass === 1'b1);
+
+  function automatic real replica_sense();
+    return reference_cut ? 0.0 : sense(settled_code);
+  endfunction
+
   // strongarm with an input offset; the sr latch holds each decision until the next edge
   always @(posedge cmp_clk) begin
     if ($realtime - last_edge > 1.5 * PERIOD)
@@ -49,7 +61,7 @@ module sense_model #(
     else
       run_index = run_index + 1;
     last_edge = $realtime;
-    cmp <= #(DECISION_TIME) (sense(settled_code) + offset < reference());
+    cmp <= #(DECISION_TIME) (replica_sense() + offset < reference());
     held_time <= #(DECISION_TIME) $realtime;
     held_index <= #(DECISION_TIME) run_index;
   end

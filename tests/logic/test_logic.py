@@ -34,8 +34,10 @@ def test_clean_rtl_passes(tree, capsys):
     assert "reset_x_outputs = 0" in output.splitlines()
 
 
-def test_inverted_decision_fails_checks(tree, capsys):
-    edit(tree / "rtl/trim_sar.sv", "    if (cmp)\n", "    if (!cmp)\n")
+@pytest.mark.parametrize("old, new", [("    if (cmp)\n", "    if (!cmp)\n"),
+                                      ("      if (busy || closing) begin\n", "      if (busy) begin\n")])
+def test_design_slip_fails_checks(tree, capsys, old, new):
+    edit(tree / "rtl/trim_sar.sv", old, new)
     assert logic.main([str(tree / "out")]) == 0
     found = dict(line.split(" = ") for line in figures(capsys.readouterr().out))
     assert int(found["failures"]) > 0
@@ -46,7 +48,7 @@ def test_broken_bench_prints_no_figure(tree, capsys, monkeypatch, case):
     if case == "build":
         edit(tree / "rtl/trim_sar.sv", "endmodule", "endmodul")
     elif case == "fatal":
-        edit(tree / "tests/logic/trim_sar_tb.sv", "MAX_CYCLES = 20000", "MAX_CYCLES = 100")
+        edit(tree / "tests/logic/trim_sar_tb.sv", "MAX_CYCLES = 100000", "MAX_CYCLES = 100")
     elif case == "missing":
         edit(tree / "tests/logic/trim_sar_reset_tb.sv", '$display("reset_x_outputs = %0d", $countones(unknown_seen));', "")
     else:

@@ -8,6 +8,7 @@ module trim_sar_reset_tb;
   logic       clk;
   logic       rst_n;
   logic       trim_en;
+  logic       bypass;
   logic       cmp;
   wire        cmp_clk;
   wire  [4:0] code;
@@ -23,6 +24,7 @@ module trim_sar_reset_tb;
     .clk      (clk),
     .rst_n    (rst_n),
     .trim_en  (trim_en),
+    .bypass   (bypass),
     .cmp      (cmp),
     .cmp_clk  (cmp_clk),
     .code     (code),
@@ -60,6 +62,7 @@ module trim_sar_reset_tb;
       #7;
       clk = any_level();
       trim_en = any_level();
+      bypass = any_level();
       cmp = any_level();
       #1;
       sample_outputs();
@@ -68,6 +71,7 @@ module trim_sar_reset_tb;
     // inputs defined, then reset released with the clock running
     clk = 1'b0;
     trim_en = 1'b0;
+    bypass = 1'b0;
     cmp = 1'b0;
     #(PERIOD);
     sample_outputs();

@@ -6,19 +6,31 @@ module trim_sar_tb;
   localparam int SETTLE = 3;
   localparam int RESET_CODE = 13;
 
-  // trim_en rise to done: two synchroniser edges, the start edge, then SETTLE edges a bit
-  localparam int SEARCH_EDGES = 3 + 5 * SETTLE;
+  // trim_en rise to done: two synchroniser edges, the start edge, SETTLE edges a bit, then
+  // SETTLE more edges before the lsb is committed
+  localparam int SEARCH_EDGES = 3 + 6 * SETTLE;
+  localparam int LSB_DECISION_EDGE = 3 + 5 * SETTLE;
+  // the gate stays open through the edge that takes the lsb decision
+  localparam int LAST_CMP_EDGE = LSB_DECISION_EDGE;
+  // the comparator edge whose decision the lsb takes
+  localparam int LSB_COMPARE_EDGE = LSB_DECISION_EDGE - 1;
   // the gate opens one cycle after the start edge and passes the edge of the last decision
   localparam int SEARCH_CMP_EDGES = 5 * SETTLE;
 
+  // bypass is sampled on the first clk edge after it rises and acted on two edges later
+  localparam int BYPASS_EDGES = 2;
+  // trim_en rises 30 ns after a clk edge, so its first edge follows 70 ns later
+  localparam real FIRST_EDGE = 70.0;
+
   localparam int RANDOM_CASES = 200;
   localparam int HOLD_CYCLES = 200;
-  localparam int MAX_CYCLES = 20000;
+  localparam int MAX_CYCLES = 100000;
   localparam int SEED = 20261;
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       trim_en = 1'b0;
+  logic       bypass = 1'b0;
   wire        cmp;
   wire        cmp_clk;
   wire  [4:0] code;
@@ -33,6 +45,8 @@ module trim_sar_tb;
   bit start_pending = 1'b0;
   bit watch_samples = 1'b1;
   real last_set = 0.0;
+  real held_times[0:SETTLE];
+  int held_indices[0:SETTLE];
   real last_clk_rise = -1.0;
   real last_clk_fall = -1.0;
   int seed = SEED;
@@ -41,6 +55,7 @@ module trim_sar_tb;
     .clk      (clk),
     .rst_n    (rst_n),
     .trim_en  (trim_en),
+    .bypass   (bypass),
     .cmp      (cmp),
     .cmp_clk  (cmp_clk),
     .code     (code),
@@ -50,6 +65,7 @@ module trim_sar_tb;
 
   sense_model #(.PERIOD(PERIOD)) sense (
     .code   (code),
+    .bypass (bypass),
     .cmp_clk(cmp_clk),
     .cmp    (cmp)
   );
@@ -109,7 +125,8 @@ module trim_sar_tb;
   // sampled decisions
   // Every edge that changes code or done after a start takes a decision. That decision must come
   // from a later comparator edge than the first of its run, and at least SETTLE - 1 periods after
-  // the edge that set the trial bit.
+  // the edge that set the trial bit. The edge that raises done commits the lsb decision, which
+  // was sampled SETTLE edges before it.
   always @(posedge clk) begin
     real edge_time;
     real fired;
@@ -117,8 +134,12 @@ module trim_sar_tb;
     logic [4:0] code_before;
     logic done_before;
     edge_time = $realtime;
-    fired = sense.held_time;
-    index = sense.held_index;
+    for (int age = SETTLE; age > 0; age--) begin
+      held_times[age] = held_times[age - 1];
+      held_indices[age] = held_indices[age - 1];
+    end
+    held_times[0] = sense.held_time;
+    held_indices[0] = sense.held_index;
     code_before = code;
     done_before = done;
     #1;
@@ -126,6 +147,13 @@ module trim_sar_tb;
       if (start_pending) begin
         start_pending = 1'b0;
       end else if (watch_samples) begin
+        if (done_before === 1'b0 && done === 1'b1) begin
+          fired = held_times[SETTLE];
+          index = held_indices[SETTLE];
+        end else begin
+          fired = held_times[0];
+          index = held_indices[0];
+        end
         check(index >= 2, $sformatf("sampled comparator edge %0d of its run", index));
         check(fired > last_set && fired - last_set >= (SETTLE - 1) * PERIOD - 1.0,
               $sformatf("sampled a decision fired %0.1f ns after the trial was set", fired - last_set));
@@ -201,6 +229,115 @@ module trim_sar_tb;
   task automatic search_target(input string name, input real unit_current, input real offset = 0.0);
     set_target(unit_current, offset);
     search(name, expected_code());
+  endtask
+
+  task automatic reset_pulse();
+    @(negedge clk);
+    rst_n = 1'b0;
+    #20;
+    rst_n = 1'b1;
+    idle_cycles(5, "after a reset pulse");
+  endtask
+
+  // one search with bypass rising rise_time after trim_en and held for high_time
+  // The outcome follows from the edge that sees bypass: none before the start edge, an abandoned
+  // search up to the commit edge, a finished search after it. Independently of that latency, done
+  // never rises from a search whose lsb comparison could have seen the cut reference, and never
+  // with a wrong code.
+  task automatic bypass_search(input string name, input real rise_time, input real high_time);
+    int expected;
+    int sampled;
+    int seen;
+    int last_cmp;
+    int cmp_count;
+    int last_cmp_seen;
+    int edges_before;
+    logic [4:0] code_before;
+    logic done_before;
+    logic range_end_before;
+    bit ignored;
+    bit abandoned;
+    bit done_rose;
+    logic done_last;
+
+    expected = expected_code();
+    code_before = code;
+    done_before = done;
+    range_end_before = range_end;
+    sampled = 1;
+    while (FIRST_EDGE + (sampled - 1) * PERIOD <= rise_time)
+      sampled++;
+    seen = sampled + BYPASS_EDGES;
+    ignored = seen <= 3;
+    abandoned = !ignored && seen <= SEARCH_EDGES;
+    last_cmp = ignored ? 0 : (abandoned && seen < LAST_CMP_EDGE ? seen : LAST_CMP_EDGE);
+    check(code_before !== expected[4:0] || done_before !== 1'b1, $sformatf("%s: earlier outputs equal the result", name));
+
+    watch_samples = 1'b0;
+    @(posedge clk);
+    #30;
+    search_window = 1'b1;
+    edges_before = cmp_edges;
+    trim_en = 1'b1;
+    fork
+      begin
+        #(4 * PERIOD);
+        trim_en = 1'b0;
+      end
+      begin
+        #(rise_time);
+        bypass = 1'b1;
+        #(high_time);
+        bypass = 1'b0;
+      end
+    join_none
+
+    cmp_count = 0;
+    last_cmp_seen = 0;
+    done_rose = 1'b0;
+    done_last = done;
+    for (int edges = 1; edges <= SEARCH_EDGES + 3; edges++) begin
+      @(posedge clk);
+      #1;
+      if (cmp_edges != edges_before) begin
+        cmp_count += cmp_edges - edges_before;
+        last_cmp_seen = edges;
+        edges_before = cmp_edges;
+      end
+      if (done_last === 1'b0 && done === 1'b1 && !(abandoned && edges == seen))
+        done_rose = 1'b1;
+      done_last = done;
+      if (done === 1'b1)
+        check(code === expected[4:0] || (done_before === 1'b1 && code === code_before),
+              $sformatf("%s: done with code %0d at edge %0d, expected %0d", name, code, edges, expected));
+      if (edges < 3 || ignored || (abandoned && edges >= seen))
+        check(code === code_before && done === done_before && range_end === range_end_before,
+              $sformatf("%s: edge %0d code %0d done %b range_end %b, earlier %0d %b %b", name, edges, code, done,
+                        range_end, code_before, done_before, range_end_before));
+      else if (edges < SEARCH_EDGES)
+        check(done === 1'b0 && range_end === 1'b0, $sformatf("%s: edge %0d done %b range_end %b in the search",
+                                                             name, edges, done, range_end));
+      else
+        check(done === 1'b1 && code === expected[4:0] && range_end === at_range_end(expected),
+              $sformatf("%s: edge %0d code %0d done %b range_end %b after the search", name, edges, code, done,
+                        range_end));
+    end
+    search_window = 1'b0;
+    check(cmp_count == (last_cmp > 3 ? last_cmp - 3 : 0) && last_cmp_seen == last_cmp,
+          $sformatf("%s: %0d comparator edges, the last at edge %0d, expected the last at %0d", name, cmp_count,
+                    last_cmp_seen, last_cmp));
+    if (rise_time < FIRST_EDGE + (LSB_COMPARE_EDGE - 1) * PERIOD)
+      check(!done_rose, $sformatf("%s: done rose after a bypass before the lsb comparison", name));
+
+    // code held through the rest of the bypass and after it falls
+    wait fork;
+    code_before = code;
+    done_before = done;
+    range_end_before = range_end;
+    idle_cycles(5, $sformatf("%s, after bypass", name));
+    check(code === code_before && done === done_before && range_end === range_end_before,
+          $sformatf("%s: outputs moved after bypass fell", name));
+    watch_samples = 1'b1;
   endtask
 
   initial begin
@@ -403,7 +540,118 @@ module trim_sar_tb;
       end
     join
 
+    // bypass at every cycle of a search, from an earlier reset or search
+    // The replica collapses 20 ns after bypass rises, so a decision taken in that window keeps its bit.
+    for (int step = 0; step < 88; step++) begin
+      real rise_time;
+      rise_time = 25.0 * step;
+      case (step % 3)
+        0: reset_pulse();
+        1: search_target("before bypass, code 31", 1500.0);
+        default: search_target("before bypass, code 9", 2800.0);
+      endcase
+      set_target(2150.0, 0.0);
+      bypass_search($sformatf("bypass %0.0f ns after trim_en", rise_time), rise_time,
+                    (SEARCH_EDGES + 6) * PERIOD - rise_time);
+      search_target($sformatf("search after bypass %0.0f ns after trim_en", rise_time), 2150.0);
+    end
+
+    // bypass pulses across one clk edge
+    for (int step = 0; step < 6; step++) begin
+      search_target("before a bypass pulse", 1500.0);
+      set_target(2150.0, 0.0);
+      bypass_search($sformatf("bypass pulse %0d", step), 300.0 + 350.0 * step, 1.2 * PERIOD);
+    end
+
+    // bypass around the lsb, in 5 ns steps off the clk edges from edge 14 to one cycle past the commit
+    for (int step = 0; step < 160; step++) begin
+      real rise_time;
+      rise_time = FIRST_EDGE + (LSB_COMPARE_EDGE - 4) * PERIOD + 2.5 + 5.0 * step;
+      search_target("before bypass at the lsb", step % 2 ? 2800.0 : 1500.0);
+      set_target(2150.0, 0.0);
+      check(expected_code() % 2 == 0, "target for the lsb window has its lsb clear");
+      bypass_search($sformatf("bypass at the lsb, %0.0f ns after trim_en", rise_time), rise_time,
+                    (SEARCH_EDGES + 6) * PERIOD - rise_time);
+    end
+    search_target("search after the lsb window", 2150.0);
+
+    // bypass in a restarted search returns the outputs from before the first search
+    search_target("before a restart in bypass", 1500.0);
+    code_held = code;
+    range_end_held = range_end;
+    set_target(2150.0, 0.0);
+    watch_samples = 1'b0;
+    @(posedge clk);
+    #30;
+    search_window = 1'b1;
+    trim_en = 1'b1;
+    repeat (6) @(posedge clk);
+    #30;
+    trim_en = 1'b0;
+    repeat (2) @(posedge clk);
+    #30;
+    trim_en = 1'b1;
+    repeat (8) @(posedge clk);
+    #30;
+    bypass = 1'b1;
+    repeat (BYPASS_EDGES + 2) @(posedge clk);
+    #1;
+    search_window = 1'b0;
+    check(code === code_held && done === 1'b1 && range_end === range_end_held,
+          $sformatf("bypass in a restarted search: code %0d done %b range_end %b", code, done, range_end));
+    trim_en = 1'b0;
+    idle_cycles(10, "bypass in a restarted search");
+    bypass = 1'b0;
+    idle_cycles(5, "after bypass in a restarted search");
+    check(code === code_held && done === 1'b1 && range_end === range_end_held,
+          $sformatf("after bypass in a restarted search: code %0d done %b range_end %b", code, done, range_end));
+    watch_samples = 1'b1;
+    search_target("search after a restart in bypass", 2150.0);
+
+    // trim_en rising while bypassed is ignored, also when held high until bypass falls
+    search_target("before trim_en in bypass", 2800.0);
+    code_held = code;
+    range_end_held = range_end;
+    bypass = 1'b1;
+    idle_cycles(5, "bypass high");
+    for (int pulse = 0; pulse < 2; pulse++) begin
+      @(posedge clk);
+      #30;
+      trim_en = 1'b1;
+      repeat (pulse == 0 ? 4 : SEARCH_EDGES + 10) @(posedge clk);
+      if (pulse == 1) begin
+        bypass = 1'b0;
+        idle_cycles(SEARCH_EDGES + 5, "trim_en high while bypass falls");
+      end
+      trim_en = 1'b0;
+      idle_cycles(SEARCH_EDGES + 5, "trim_en in bypass");
+      check(code === code_held && done === 1'b1 && range_end === range_end_held,
+            $sformatf("trim_en in bypass, pulse %0d: code %0d done %b range_end %b", pulse, code, done, range_end));
+    end
+    search_target("search after trim_en in bypass", 2150.0);
+
+    // power-up with bypass high and trim_en tied high
+    @(negedge clk);
+    rst_n = 1'b0;
+    bypass = 1'b1;
+    trim_en = 1'b1;
+    set_target(2400.0, 0.0);
+    idle_cycles(3, "in reset with bypass high");
+    rst_n = 1'b1;
+    idle_cycles(SEARCH_EDGES + 5, "reset released in bypass");
+    check(code === RESET_CODE && done === 1'b0 && range_end === 1'b0,
+          $sformatf("reset released in bypass: code %0d done %b range_end %b", code, done, range_end));
+    @(negedge clk);
+    bypass = 1'b0;
+    idle_cycles(SEARCH_EDGES + 5, "bypass fallen after power-up");
+    check(code === RESET_CODE && done === 1'b0 && range_end === 1'b0,
+          $sformatf("bypass fallen after power-up: code %0d done %b range_end %b", code, done, range_end));
+    trim_en = 1'b0;
+    idle_cycles(5, "trim_en low after power-up in bypass");
+    search_target("first search after power-up in bypass", 2400.0);
+
     idle_cycles(10, "at the end");
+    $display("cycles = %0d", cycles);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

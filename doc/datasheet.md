@@ -47,7 +47,7 @@ The DAC delivers I_unit (27 + code) for code 0 to 31, and its replica output car
 | reset | RST_N low | CODE = 13 (the nominal current), DONE and RANGE_END low, comparator clock stopped |
 | start | TRIM_EN rises while RST_N is high | after a two-stage synchroniser the search begins on the third rising CLK edge, with CODE = 16 |
 | search | five trials from the MSB down | each trial sets its bit, waits three CLK cycles for the DAC and sense node to settle, and keeps the bit when VSENSE is below VREF |
-| end | the LSB has been decided | DONE rises on the 18th rising CLK edge after TRIM_EN (1.7 to 1.8 us at 10 MHz), RANGE_END is set, and the comparator clock stops |
+| end | the LSB has been decided and held for three CLK cycles | CODE takes its LSB and DONE rises on the 21st rising CLK edge after TRIM_EN (2.0 to 2.1 us at 10 MHz), and RANGE_END is set; the comparator clock has stopped after the LSB decision |
 | hold | until RST_N falls or TRIM_EN rises again | CODE, DONE and RANGE_END hold |
 
 The benches release RST_N at 200 ns, raise TRIM_EN at 500 ns and read the code at 3.1 us. A second rising edge of TRIM_EN clears DONE and RANGE_END and runs a complete new search, during which CODE changes with each trial and the cell current with it. TRIM_EN must return low before it can start another search. A TRIM_EN that is already high when RST_N is released counts as a rising edge and starts a search.
