@@ -5,6 +5,7 @@ bias_dac and cascode_divider at codes 0, 13 and 31, loaded by the core and the c
 .include ../cells/line_inductors.sp
 .include ../cells/da_lines.sp
 .include ../cells/cascode_divider.sp
+.include ../cells/level_shifter.sp
 .include ../cells/bias_dac.sp
 .include ../cells/strongarm.sp
 
@@ -36,7 +37,7 @@ iref 0 iref 100u
 rleak iref 0 10meg
 cpin iref 0 1p
 
-xdac vcc_dac vddl 0 code4 code3 code2 code1 code0 iref vb1 vsense vref bias_dac
+xdac vcc_dac vddl 0 0 code4 code3 code2 code1 code0 iref vb1 vsense vref bias_dac
 xdiv vcc_div vcas 0 cascode_divider
 
 * core between its line inductors and choke, 50 ohm on both rf pins

@@ -1,9 +1,16 @@
 .param vdd=2.5 vddl=1.2 trim_hold=-1
+.param bypass_on=0 bypass_rise=1 bypass_fall=2
 .include ../cells/leyra_span.sp
 
-* supplies ramp up during the search; once a code is held they start at their dc values
-vcc vcc 0 dc {vdd} pwl(0 {trim_hold < 0 ? 0 : vdd} 10n {trim_hold < 0 ? 0 : vdd} 110n {vdd})
-vddl vddl 0 dc {vddl} pwl(0 {trim_hold < 0 ? 0 : vddl} 10n {trim_hold < 0 ? 0 : vddl} 110n {vddl})
+* supplies ramp up during the search; once a code is held they are plain dc, because the corners of a
+* flat pwl are still breakpoints, and one at 110 ns stopped the mode bench at ff_cold (time step too small)
+.if (trim_hold < 0)
+vcc vcc 0 dc {vdd} pwl(0 0 10n 0 110n {vdd})
+vddl vddl 0 dc {vddl} pwl(0 0 10n 0 110n {vddl})
+.else
+vcc vcc 0 dc {vdd}
+vddl vddl 0 dc {vddl}
+.endif
 
 * With a code held the comparator clock stays low, and the operating point leaves its sr latch
 * balanced at about 0.59 V, where it draws 29 uA from vddl. A .nodeset is lost in gmin stepping,
@@ -25,8 +32,15 @@ rrst resetsource rst_n 50
 vtrim trimsource 0 dc 0 pwl(0 0 500n 0 500.1n {vddl})
 rtrim trimsource trim_en 50
 
+* bypass through 50 ohm with 100 ps edges: low throughout unless bypass_on holds it high from the start,
+* or bypass_rise and bypass_fall (in s, within the transient) place one pulse
+vbypass bypasssource 0 dc {bypass_on > 0.5 ? vddl : 0}
++ pwl(0 {bypass_on > 0.5 ? vddl : 0} {bypass_rise} {bypass_on > 0.5 ? vddl : 0} {bypass_rise+100p} {vddl}
++ {bypass_fall} {vddl} {bypass_fall+100p} {bypass_on > 0.5 ? vddl : 0})
+rbypass bypasssource bypass 50
+
 * the macro, its logic outputs loaded by pad inputs
-xtop rfin rfout vcc vddl 0 iref clk rst_n trim_en code4 code3 code2 code1 code0 done range_end leyra_span
+xtop rfin rfout vcc vddl 0 iref clk rst_n trim_en bypass code4 code3 code2 code1 code0 done range_end leyra_span
 ccode4 code4 0 20f
 ccode3 code3 0 20f
 ccode2 code2 0 20f

@@ -1,18 +1,3 @@
-.subckt level_shifter in gate vcc vddl vss
-xinv inb in vddl vss sg13g2_inv_1
-
-* pull-downs 8u/0.5u against a 0.5u/1u pair flip at 0.84 V of input at ss, -20 C and 2.625 V, below vddl = 1.08 V
-xn1 gate in vss vss sg13_hv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xn2 other inb vss vss sg13_hv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xp1 gate other vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp2 other gate vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* estimated wire loads
-xw1 inb vss cparasitic c=1f
-xw2 gate vss cparasitic c=3f
-xw3 other vss cparasitic c=2f
-.ends level_shifter
-
 .subckt sense_ladder ref_top ref_bottom sense_top sense_bottom vss
 * ten interleaved pairs of the 87.5 ohm unit segment
 * 4u x 1.07u keeps a segment near 0.7% sigma, 0.11% on the 81 to 80 ratio
@@ -42,7 +27,7 @@ xw1 ref5 vss cparasitic c=3f
 xw2 sense5 vss cparasitic c=3f
 .ends sense_ladder
 
-.subckt bias_dac vcc vddl vss code4 code3 code2 code1 code0 iref vb1 vsense vref
+.subckt bias_dac vcc vddl vss cut code4 code3 code2 code1 code0 iref vb1 vsense vref
 
 * unit reference
 * 120 fingers are eight main units, so 150 uA through 9.7 kohm at 2.5 V and tt
@@ -51,7 +36,15 @@ xpref vbp vbp vcc vcc sg13_hv_pmos w=120u l=2u ng=120 as=23.1p ad=22.8p ps=168.2
 xrref1 vbp ref1 vss rppd w=1u l=9.13u b=0
 xrref2 ref1 ref2 vss rppd w=1u l=9.13u b=0
 xrref3 ref2 ref3 vss rppd w=1u l=9.13u b=0
-xrref4 ref3 vss vss rppd w=1u l=9.13u b=0
+xrref4 ref3 refbottom vss rppd w=1u l=9.13u b=0
+xrefswitch refbottom cutb vss vss sg13_hv_nmos w=480u l=0.45u ng=48 as=94.2p ad=91.2p ps=518.84u pd=498.24u  $ 5 ohm at ss, 85 C, 0.05% of the 9.7 kohm
+
+* bypass cut
+* the reference's current stops at its foot and vbp is held at vcc, so every dac unit is off; vb1 goes to vss
+xcutn cutb cut vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcutp cutb cut vcc vcc sg13_hv_pmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ 1.2 pF of switch gates rise in about 2 ns
+xvbpoff vbp cutb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvb1off vb1 cut vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ about 0.6 kohm, 6 ns into the 10 pF of vb1
 
 * code level shifters
 xls4 code4 gate4 vcc vddl vss level_shifter
@@ -154,4 +147,7 @@ xw21 gate2 vss cparasitic c=6f
 xw22 gate3 vss cparasitic c=8f
 xw23 gate4 vss cparasitic c=10f
 xw24 ref2 vss cparasitic c=3f
+xw26 cut vss cparasitic c=5f
+xw27 cutb vss cparasitic c=15f
+xw28 refbottom vss cparasitic c=5f
 .ends bias_dac

@@ -31,8 +31,11 @@ xrl17 lower16 foot vss rppd w=2u l=2.14u b=0
 xfoot foot vcc vss vss sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * vcas bypass
-* 3 pF, a 66 MHz corner with the 0.8 kohm, beside each cell's own bypass
-xbypass vcas vss cap_cmim w=45u l=45u
+* Returned to the divider's top rather than to vss, so that vcas follows a ramp of vcc closely. With 4 pF of
+* cell bypasses on vcas, 10 pF cut the lag behind k vcc from 0.27 to 0.07 V at an 80 mV/ns ramp (tt);
+* 23 pF would balance the legs, and vcas must never lead.
+xbypass1 vcas vcc cap_cmim w=57.7u l=57.7u
+xbypass2 vcas vcc cap_cmim w=57.7u l=57.7u
 
 * estimated wire loads
 xw1 vcas vss cparasitic c=10f

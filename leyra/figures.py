@@ -1,6 +1,6 @@
 """Figures of the benches that a deck can't print by itself, from the tables it wrote in its run folder.
 
-    python3 -m leyra.figures sp|noise|p1db|system [FOLDER]
+    python3 -m leyra.figures sp|noise|p1db|system|mode [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR. Each figure is printed as 'name = number'. Anything missing or
 unreadable ends the run with exit code 1 and a line that starts with 'error:'.
@@ -12,13 +12,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import compression, noise, twoport
+from . import compression, noise, settling, twoport
 from .readers import MeasurementError, wrdata
 
 TONE_HZ = 6.5e9
 SETTLE_PERIODS = 6
 READ_PERIODS = 12
 SYSTEM_PERIODS = 16
+SETTLED_WINDOW_S = 20e-9
+SETTLED_MARGIN_S = 2e-9
 
 
 def sp(folder):
@@ -85,7 +87,40 @@ def system(folder):
     return {"gain_db": float(20 * np.log10(out / (emf / 2))), "pin_dbm": compression.dbm(emf / 2), "pout_dbm": compression.dbm(out)}
 
 
-BENCHES = {"sp": sp, "noise": noise_figures, "p1db": p1db, "system": system}
+def mode(folder):
+    """Gain settling after each BYPASS edge, the bypass gain, and the baseband step on RFOUT.
+
+    The settled gain of each mode is its mean over 20 ns that end 2 ns before the next change (the
+    tone's step to +5 dBm in bypass), or at the end of the record after it.
+    """
+    time, (envelope, output, bypass) = wrdata(folder / "mode.dat", 3)
+    rising, falling = settling.crossings(time, bypass, bypass.max() / 2)
+    if len(rising) != 1 or len(falling) != 1 or not rising[0] < falling[0]:
+        raise MeasurementError(f"BYPASS should rise once and then fall once, not {len(rising)} and {len(falling)} times")
+    stretches = steps(time, envelope)
+    if len(stretches) != 3 or not stretches[1][2] > stretches[0][2] or stretches[2][2] != stretches[0][2]:
+        raise MeasurementError("the tone should step up once and back to its first level")
+    step_up, step_down = stretches[1][0], stretches[1][1]
+    if not (rising[0] + SETTLED_WINDOW_S < step_up and step_down < falling[0]):
+        raise MeasurementError("the tone's step should lie inside the bypass, after it has settled")
+    end = time[-1]
+
+    centres, gain = settling.gain_track(time, envelope, output, TONE_HZ)
+    before = settling.mean_over(centres, gain, rising[0] - SETTLED_WINDOW_S, rising[0] - SETTLED_MARGIN_S)
+    bypass_gain = settling.mean_over(centres, gain, step_up - SETTLED_WINDOW_S, step_up - SETTLED_MARGIN_S)
+    after = settling.mean_over(centres, gain, end - SETTLED_WINDOW_S, end)
+    time_in = settling.settling_time(centres, gain, rising[0], step_up - SETTLED_MARGIN_S, bypass_gain)
+    time_out = settling.settling_time(centres, gain, falling[0], end, after)
+
+    starts, level = settling.baseband(time, output, TONE_HZ)
+    step_in = settling.largest_step(starts, level, rising[0], step_up - SETTLED_MARGIN_S)
+    step_out = settling.largest_step(starts, level, falling[0], end)
+    return {"gain_before_db": before, "gain_bypass_db": bypass_gain, "gain_after_db": after,
+            "time_in_ns": time_in * 1e9, "time_out_ns": time_out * 1e9, "time_ns": max(time_in, time_out) * 1e9,
+            "rfout_step_in_mv": step_in * 1e3, "rfout_step_out_mv": step_out * 1e3}
+
+
+BENCHES = {"sp": sp, "noise": noise_figures, "p1db": p1db, "system": system, "mode": mode}
 
 
 def main(arguments):
