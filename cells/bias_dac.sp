@@ -32,19 +32,21 @@ xw2 sense5 vss cparasitic c=3f
 * unit reference
 * 120 fingers are eight main units, so 150 uA through 9.7 kohm at 2.5 V and tt
 * eight units rather than four, so that vbp recovers from the switches' kick well inside a 200 ns search step
-xpref vbp vbp vcc vcc sg13_hv_pmos w=120u l=2u ng=120 as=23.1p ad=22.8p ps=168.2u pd=165.6u
-xrref1 vbp ref1 vss rppd w=1u l=9.13u b=0
+xpref diode vbp vcc vcc sg13_hv_pmos w=120u l=2u ng=120 as=23.1p ad=22.8p ps=168.2u pd=165.6u
+xrref1 diode ref1 vss rppd w=1u l=9.13u b=0
 xrref2 ref1 ref2 vss rppd w=1u l=9.13u b=0
 xrref3 ref2 ref3 vss rppd w=1u l=9.13u b=0
-xrref4 ref3 refbottom vss rppd w=1u l=9.13u b=0
-xrefswitch refbottom cutb vss vss sg13_hv_nmos w=480u l=0.45u ng=48 as=94.2p ad=91.2p ps=518.84u pd=498.24u  $ 5 ohm at ss, 85 C, 0.05% of the 9.7 kohm
+xrref4 ref3 vss vss rppd w=1u l=9.13u b=0
 
 * bypass cut
-* the reference's current stops at its foot and vbp is held at vcc, so every dac unit is off; vb1 goes to vss
+* The cut opens the reference's diode connection and holds vbp at vcc, which turns the reference and
+* every unit off. The switch carries gate current alone, so it leaves the trimmed current as it was.
 xcutn cutb cut vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcutp cutb cut vcc vcc sg13_hv_pmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ 1.2 pF of switch gates rise in about 2 ns
-xvbpoff vbp cutb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvb1off vb1 cut vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ about 0.6 kohm, 6 ns into the 10 pF of vb1
+xcutp cutb cut vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdiodep diode cut vbp vcc sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ with the nmos about 0.5 kohm at ss, 85 C, against 1 kohm of 1/gm
+xdioden diode cutb vbp vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xvbpoff vbp cutb vcc vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ 0.5 kohm, 5 ns into the 10 pF of gates
+xvb1off vb1 cut vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 0.24 kohm into the 10 pF of vb1
 
 * code level shifters
 xls4 code4 gate4 vcc vddl vss level_shifter
@@ -148,6 +150,6 @@ xw22 gate3 vss cparasitic c=8f
 xw23 gate4 vss cparasitic c=10f
 xw24 ref2 vss cparasitic c=3f
 xw26 cut vss cparasitic c=5f
-xw27 cutb vss cparasitic c=15f
-xw28 refbottom vss cparasitic c=5f
+xw27 cutb vss cparasitic c=10f
+xw28 diode vss cparasitic c=5f
 .ends bias_dac
