@@ -24,7 +24,7 @@ set cell1_probe = "@q.xtop.xcore.xg1_xq1.qnpn13g2"
 set cell2_probe = "@q.xtop.xcore.xg2_xq1.qnpn13g2"
 set cell3_probe = "@q.xtop.xcore.xg3_xq1.qnpn13g2"
 set cell4_probe = "@q.xtop.xcore.xg4_xq1.qnpn13g2"
-save v(envelope) v(rfout) v(bypass) v(xtop.vcell)
+save v(envelope) v(rfout) v(bypass)
 save v(xtop.xcore.xg1_mid) v(xtop.xcore.xg1_e) v(xtop.c1) v(xtop.xcore.xg2_mid) v(xtop.xcore.xg2_e) v(xtop.c2)
 save v(xtop.xcore.xg3_mid) v(xtop.xcore.xg3_e) v(xtop.c3) v(xtop.xcore.xg4_mid) v(xtop.xcore.xg4_e) v(xtop.c4)
 save v(xtop.vb1) v(xtop.xdac.ebias) v(xtop.xdac.ebias2)

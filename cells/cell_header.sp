@@ -70,7 +70,7 @@ xcutn cut cutb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u
 xcutp cut cutb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * through, on vddl
-* an hv inverter on vddl takes the vcc-level sense down; bypassl alone clears through on the way out
+* an hv inverter on vddl brings the sense down to vddl, and bypassl alone clears through on the way out
 xdownn lowl lowd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdownp lowl lowd vddl vddl sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xthrough through bypassl lowl vddl vss sg13g2_and2_1
@@ -87,20 +87,20 @@ xw8 vcell vss cparasitic c=50f
 xw9 up vss cparasitic c=3f
 xw10 down vss cparasitic c=3f
 xw11 down1 vss cparasitic c=1f
-xw12 low0 vss cparasitic c=2f
-xw13 lowb vss cparasitic c=2f
-xw14 low vss cparasitic c=2f
+xw12 slow0 vss cparasitic c=1f
+xw13 slow1 vss cparasitic c=1f
+xw14 slow vss cparasitic c=2f
+xw15 lateb vss cparasitic c=2f
+xw16 norstack vss cparasitic c=1f
+xw17 release vss cparasitic c=5f
+xw18 low0 vss cparasitic c=2f
+xw19 lowb vss cparasitic c=2f
 xw20 lowrc vss cparasitic c=2f
-xw21 lowd vss cparasitic c=3f
-xw22 slow0 vss cparasitic c=1f
-xw23 slow1 vss cparasitic c=1f
-xw24 slow vss cparasitic c=2f
-xw25 lateb vss cparasitic c=2f
-xw26 norstack vss cparasitic c=1f
-xw27 release vss cparasitic c=5f
-xw15 stack vss cparasitic c=1f
-xw16 cutb vss cparasitic c=2f
-xw17 cut vss cparasitic c=20f
-xw18 lowl vss cparasitic c=2f
-xw19 through vss cparasitic c=20f
+xw21 low vss cparasitic c=2f
+xw22 lowd vss cparasitic c=3f
+xw23 stack vss cparasitic c=1f
+xw24 cutb vss cparasitic c=2f
+xw25 cut vss cparasitic c=20f
+xw26 lowl vss cparasitic c=2f
+xw27 through vss cparasitic c=20f
 .ends cell_header
