@@ -204,6 +204,7 @@ datasheet work), and the plan for the drawn core before it was drawn
      - The planned circuit fault "cascode-base bypass left off one cell" fails no row: a trial left Rollett K at
        64, because the divider's own bypass still holds the cascode bases.
      - minor
-     - Replaced by another slip a designer could make: the cascode divider tapped one segment too close to VCC
-       (k = 0.90), which lifts the input devices to 1.51 V at tt and 1.53 V at ss_hot at 2.625 V.
+     - Replaced by another slip a designer could make: the cascode divider tapped two segments too close to
+       VCC (k = 0.95), which lifts the input devices to 1.61 V at tt and 1.56 V at ss_cold at 2.625 V. One
+       segment (k = 0.90) reached only 1.48 to 1.49 V once the cell header's drop lowered the stack.
      - The fault ``divider_tap_high`` in signoff/leyra.toml, which must fail ``vce_max`` in ``signoff run``.

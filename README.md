@@ -49,7 +49,7 @@ Every figure below comes from `make check` (`signoff run`, whole) on a fresh clo
 | S21 stretch | at least 10 dB | 11.27 | 9.25 (missed) | 10.64 | 12.26 | extracted core, printed only |
 | IIP3 stretch, two tones at 6.0 and 6.1 GHz | at least -10 dBm | 1.50 | 2.96 | 1.35 | -0.01 | model, printed only |
 
-The drawn core passes the PDK's DRC, matches its netlist in LVS (40 devices, 21 ports) and carries 346 fF of extracted wiring. The four planted faults are caught in the same run: the degeneration drawn three times too large fails s21_min, the cascode divider tapped one segment high fails vce_max, the comparator's decision taken with inverted sense fails logic_bench, and a line capacitor drawn at half size fails lvs of the core.
+The drawn core passes the PDK's DRC, matches its netlist in LVS (40 devices, 21 ports) and carries 346 fF of extracted wiring. The four planted faults are caught in the same run: the degeneration drawn three times too large fails s21_min, the cascode divider tapped two segments high fails vce_max, the comparator's decision taken with inverted sense fails logic_bench, and a line capacitor drawn at half size fails lvs of the core.
 
 The model's S21 at 6.5 GHz is 11.96, 9.51, 11.34 and 13.97 dB at the four corners, from a mean cell transconductance of 43.8, 37.1, 42.8 and 51.0 mS at 6.5 GHz. Each parameter comes from a block run at the same corner: the cell's complex transconductance and its cubic at the trimmed current, and the node admittances, terminations and capacitors of the extracted core. The two-tone test runs at -30 and -20 dBm a tone, where the third-order products rise by 3.00 dB a dB.
 
