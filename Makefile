@@ -42,7 +42,7 @@ trim-stats: rtl layout
 # each run is logged with its date and any uncommitted change to the sources, and a failed run fails the target at the end
 .PHONY: crossings
 CROSSINGS ?= ss_cold_high ss_hot_high ff_hot_low ss_fast_passives ff_slow_passives
-CROSSING_BENCHES ?= sp trim vce comparator p1db bias_dc
+CROSSING_BENCHES ?= sp trim vce comparator p1db bias_dc bypass_sp mode
 crossings: rtl layout
 	@mkdir -p runs build/signoff/crossings; status=0; \
 	for bench in $(CROSSING_BENCHES); do \
@@ -82,6 +82,27 @@ define record
 	  echo "$$ $(2)"; $(2) 2>&1; echo "exit status $$?"; } > $(1); \
 	cat $(1); grep -q '^exit status 0$$' $(1)
 endef
+
+# design trials of the bypass switch for S11 and S21 at ff_cold, each a patch of tests/cases/bypass_trials
+# applied to a copy of the project, beside the design as it is; kept in runs/bypass_trials.txt
+.PHONY: bypass-trials
+BYPASS_TRIALS := $(basename $(notdir $(wildcard tests/cases/bypass_trials/*.patch)))
+TRIAL_RUNS ?= build/trials
+bypass-trials:
+	@mkdir -p runs $(TRIAL_RUNS); status=0; record=runs/bypass_trials.txt; \
+	changes=$$(git status --short benches cells rtl leyra layout signoff tests/cases | tr '\n' ' '); \
+	echo "$$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD), uncommitted: $${changes:-none}" > $$record; \
+	for trial in design $(BYPASS_TRIALS); do \
+		copy=$(TRIAL_RUNS)/$$trial; rm -rf $$copy; mkdir -p $$copy; \
+		git ls-files -z | xargs -0 cp --parents -t $$copy; \
+		{ echo; echo "trial $$trial"; \
+		  if [ $$trial != design ]; then patch -p1 -d $$copy < tests/cases/bypass_trials/$$trial.patch || echo "patch failed"; fi; \
+		  $(MAKE) --no-print-directory -C $$copy rtl layout > $$copy.build.log 2>&1 || echo "build failed"; \
+		  grep -E '^(xs1|xs2|xrs) ' $$copy/cells/bypass_switch.sp; \
+		  (cd $$copy && $(SIGNOFF) sim signoff/leyra.toml switch_sp --corner ff_cold -j 1 --out ../$$trial.run) > $$copy.sim.log 2>&1; \
+		  result=$$?; grep -E '^row |^error' $$copy.sim.log; cat $(TRIAL_RUNS)/$$trial.run/spec/switch_sp/ff_cold/post.log; \
+		  echo "exit status $$result"; } >> $$record; \
+	done; cat $$record; ! grep -qE '^(patch failed|build failed)' $$record
 
 # the transistors' two-tone test at tt, beside the model's IIP3
 .PHONY: two-tone

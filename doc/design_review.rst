@@ -6,7 +6,9 @@ requirements and the plan. Each finding R1 to R8 was shown with a failing case w
 parameters. A second reading of the plan later added S1. The first circuit was then reviewed on its schematic at
 the four corners and at the crossings of the ranges (V1 to V6, and V7 to V10 seen there for the model, logic and
 datasheet work), and the plan for the drawn core before it was drawn
-(W1 to W5). The table gives the fix taken into the design and the test or run that now covers each finding.
+(W1 to W5). The landed core, model and logic were reviewed next (L1 to L4), and then the plan for the bypass mode
+before it was designed (B1 to B5). The table gives the fix taken into the design and the test or run that now
+covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -208,3 +210,80 @@ datasheet work), and the plan for the drawn core before it was drawn
        VCC (k = 0.95), which lifts the input devices to 1.61 V at tt and 1.56 V at ss_cold at 2.625 V. One
        segment (k = 0.90) reached only 1.48 to 1.49 V once the cell header's drop lowered the stack.
      - The fault ``divider_tap_high`` in signoff/leyra.toml, which must fail ``vce_max`` in ``signoff run``.
+   * - L1
+     - The extraction holds capacitance only, and the drawn wiring added series resistance that no bench saw:
+       each termination's access was about 12.4 ohm (two stacks with one TopVia1 each and 0.26 um Metal1
+       straps) and each base feed 6.6 ohm. With those added, flatness at ss_hot was 1.87 dB, S11 and S22
+       -8.2 dB.
+     - serious
+     - Every RF and emitter path is drawn as a short strap as wide as its pads with a full via array on every
+       level. layout/da_core.py prints each path's series resistance from its geometry and the PDK's Magic
+       extraction rules: 0.90 ohm for each base feed, 0.76 ohm for each termination's access and 0.17 ohm for
+       each emitter path at the high corner of those rules. The line capacitors were re-sized for the larger
+       wiring (143 fF and 190 fF).
+     - tests/test_wiring.py holds the base feeds and terminations under 1 ohm and the emitters under 0.5 ohm at
+       both corners of the rules; ``make wiring-record`` (runs/wiring_ss_hot.txt) put the high-corner
+       resistances into the extraction at ss_hot: S21 9.15 dB, flatness 1.15 dB, S11 -11.10 dB, S22 -10.85 dB.
+   * - L2
+     - A fresh clone's .ci/run with an empty HOME failed in 12 s, because tests/test_plots.py needs matplotlib,
+       which only ``make plots`` installed.
+     - serious
+     - .ci/run installs matplotlib with the other packages that the tests use.
+     - .ci/run on a fresh clone with an empty HOME.
+   * - L3
+     - A code trimmed at 27 C and 2.5 V and held moved the cell current by -12% at ss_hot (2.375 V) and +11% at
+       ff_cold (2.625 V); S21 at ss_hot fell from 9.25 to 9.01 dB.
+     - moderate
+     - Kept, and stated in the datasheet with the figures of a recorded run. A supply-independent unit
+       reference is later work.
+     - ``make held-code`` (runs/held_code.txt): a trim at 27 C and 2.5 V on each corner's process, the code
+       then held at the corner's own temperature and supply.
+   * - L4
+     - The model's IIP3 was 0.24 dB more optimistic than a transistor two-tone at tt (1.50 against 1.26 dBm at
+       -30 dBm a tone). The row is a stretch row on the model.
+     - minor
+     - Stated beside the figure in the datasheet.
+     - ``make two-tone`` (runs/two_tone_tt.txt), the transistors' two-tone bench at -30 and -20 dBm a tone;
+       the model bench's ``transistors_iip3_m20_dbm`` beside ``model_iip3_m20_dbm`` at every corner.
+   * - B1
+     - Cutting VB1 while the collector line and VCAS are still up leaves each cascode charging its middle node
+       to 1.67 V (27 C) or 1.8 V (85 C) at 2.625 V. Out of bypass, the header lifting the line while VCAS is low
+       puts 1.6 to 2 V on the cascode.
+     - serious
+     - The divider hangs from the header's output, and its bypass returns to that output, so VCAS follows the
+       ramp. Into bypass the header ramps down with the cells biased, and the bias is cut and the T closed only
+       after the sensed header output has fallen (cell_header). Out of bypass the bias comes up first, and the
+       header's pull-down is released 19 to 24 ns later.
+     - Row ``mode_vce_max`` at 2.625 V at every corner (mode bench); the crossings run of the mode bench.
+   * - B2
+     - Slew limits on VB1 or on the header's gate do not set the current, so the choke's 12.7 mA steps and rings
+       the collector line by about 0.4 V, with a 0.3 V pulse on RFOUT.
+     - serious
+     - The header's drain is ramped by a 4 pF Miller capacitor with a drive from kit resistors, which carries a
+       nearly fixed current on the plateau.
+     - Rows ``mode_vce_max`` and ``mode_time``; the mode bench prints the step that each change puts on RFOUT
+       (``rfout_step_in_mv``, ``rfout_step_out_mv``).
+   * - B3
+     - BYPASS one or two clocks before the LSB read: the reference is cut at once, the LSB is kept wrongly and
+       DONE rises before the synchroniser reports BYPASS, a trim error of 5.6 to 6.7%.
+     - serious
+     - trim_sar holds the LSB decision for three edges before it commits it with DONE, and BYPASS abandons the
+       search during that wait, with CODE, DONE and RANGE_END returned to their values before the search.
+     - The ``logic`` bench: BYPASS at each bit, and across the last-bit window with a replica that collapses
+       20 ns after BYPASS; row ``logic_bench``; the planted fault ``lsb_wait_ignores_bypass``, which must fail it.
+   * - B4
+     - With the terminations at 37 ohm (ff_cold) and a T whose on resistance falls to 12 ohm, bypass S22 is
+       -6.8 dB near 10 GHz.
+     - minor
+     - The T has 22 ohm at ff_cold and 32 ohm at ss_hot (70 um devices and an 8 ohm rppd). The plan's split
+       (150 um and 20 ohm) was tried and was worse on every figure. Bypass S11 at ff_cold remains at -6.4 dB
+       against -7 dB, out of reach with any series path while the base termination is 37 ohm.
+     - Rows ``bypass_s22_max`` and ``bypass_s11_max`` at every corner (bypass_sp), ``s22_max`` (sp);
+       ``make bypass-trials`` (runs/bypass_trials.txt).
+   * - B5
+     - A DC block on the Pb5 side recharges through Rtb from the bias pair after each exit from bypass, and the
+       cells come back within 1% only after 180 ns.
+     - minor
+     - The DC block is on the RFOUT side, the T's channels sit at Pb5's level, and the open output arm is
+       biased from the T's grounded middle.
+     - Row ``mode_bias_return``, read 100 to 110 ns after BYPASS falls.

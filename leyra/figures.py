@@ -133,7 +133,7 @@ def mode(folder):
     starts, level = settling.baseband(time, output, TONE_HZ)
     step_in = settling.largest_step(starts, level, rising[0], step_up - SETTLED_MARGIN_S)
     step_out = settling.largest_step(starts, level, falling[0], end)
-    return {"gain_before_db": before, "gain_bypass_db": bypass_gain, "gain_after_db": after,
+    return {"gain_before_db": before, "gain_bypass_db": bypass_gain, "gain_after_db": after, "gain_step_db": before - bypass_gain,
             "time_in_ns": time_in * 1e9, "time_out_ns": time_out * 1e9, "time_ns": max(time_in, time_out) * 1e9,
             "rfout_step_in_mv": step_in * 1e3, "rfout_step_out_mv": step_out * 1e3}
 

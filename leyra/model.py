@@ -30,6 +30,8 @@ MODEL_OSDI = ROOT / "build" / "model" / "leyra_da.osdi"
 
 CORE = "da_core"
 LINES = "da_lines"
+SWITCH = "bypass_switch"
+SWITCH_COUPLING = 0.01
 TONE_HZ = 6.5e9
 TWO_TONE_HZ = (6.0e9, 6.1e9)
 PRODUCTS_HZ = (5.9e9, 6.2e9)
@@ -294,6 +296,38 @@ def device_admittances(bench, named, bias):
     return found
 
 
+def switch_admittances(bench, bias):
+    """Admittances that the open bypass switch adds at pb5 and rfout, at 6.5 GHz with through low.
+
+    The switch is measured alone with both ends held at their operating points, and its transfer
+    admittance must be small beside both ends' own, so that the model can take it as two shunts.
+    """
+    own = subcircuit_names(bench.netlist_text)
+    lines = logical_lines(bench.netlist_text) + list(without_subcircuits(flatten(HARNESS, ROOT), own))
+    _, core_nets = instance_nets(lines, CORE)
+    _, switch_nets = instance_nets(lines, SWITCH)
+    ends = ("pb5", "rfout")
+    if [switch_nets.get(end) for end in ends] != [core_nets.get(end) for end in ends]:
+        raise MeasurementError(f"{SWITCH} does not join the core's pb5 and rfout, where the model puts it")
+
+    text = bench.title("the open bypass switch")
+    for end in ends:
+        text += f"vs_{end} {end} 0 dc {bias[end]:.10g} ac 0\n"
+    text += "vs_vddl vddl 0 dc {vddl}\nvs_through through 0 dc 0\n"
+    text += f"xswitch pb5 rfout through vddl 0 {SWITCH}\n.control\n"
+    for end in ends:
+        text += f"alter @vs_{end}[acmag] = 1\nac lin 1 {TONE_HZ:g} {TONE_HZ:g}\n"
+        text += f"wrdata switch_{end}.dat i(vs_pb5) i(vs_rfout)\nalter @vs_{end}[acmag] = 0\n"
+    text += ".endc\n" + bench.corner_params() + ".end\n"
+    bench.run("switch_admittances", text)
+    matrix = np.zeros((2, 2), dtype=complex)
+    for column, end in enumerate(ends):
+        matrix[:, column] = [-value for value in one_point(bench.folder / f"switch_{end}.dat", 2)]
+    if abs(matrix[0, 1]) > SWITCH_COUPLING * min(abs(matrix[0, 0]), abs(matrix[1, 1])):
+        raise MeasurementError(f"the open switch couples pb5 to rfout by {abs(matrix[0, 1]):.3g} S, too much to leave out")
+    return {"pb5": matrix[0, 0], "rfout": matrix[1, 1]}
+
+
 # netlist values of the lumped lines
 
 def line_values(bench):
@@ -377,7 +411,7 @@ def arithmetic(expression):
 
 # parameters
 
-def parameters(ports, matrix, cubics, elements, lines):
+def parameters(ports, matrix, cubics, elements, lines, switch):
     """Every parameter of the model, each from a block run or a netlist value."""
     found = dict(lines)
     for element, admittance in elements.items():
@@ -390,6 +424,8 @@ def parameters(ports, matrix, cubics, elements, lines):
     terminated = 1 / (found["r_collector_term"] + 1 / elements["c_collector_bypass"])
     shunts["pc0"] -= terminated
     shunts["vb1"] -= elements["c_base_bypass"]
+    for node, admittance in switch.items():
+        shunts[node] += admittance
     for node in ("rfin", "pb0", "ab0", "pb5", "ab5", "vb1", "pc0", "ac0", "pc5", "ac5", "rfout"):
         found[f"g_{node}"], found[f"c_{node}"] = model_fit.shunt(shunts[node], TONE_HZ)
     for number, (cell, (gm, g3, _)) in enumerate(zip(cells, cubics), 1):
@@ -471,7 +507,8 @@ def run(bench):
     if (worst := max(residual for _, _, residual in cubics)) > CUBIC_RESIDUAL:
         raise MeasurementError(f"the cubic fits the cells' fundamentals only within {worst:.2%}, so the drives are not well below compression")
     elements = device_admittances(bench, named, bias)
-    values, cells, pair, branch = parameters(ports, matrix, cubics, elements, lines)
+    switch = switch_admittances(bench, bias)
+    values, cells, pair, branch = parameters(ports, matrix, cubics, elements, lines, switch)
     (bench.folder / "model_params.json").write_text(json.dumps(values, indent=1, sort_keys=True) + "\n")
 
     s21 = model_s21(bench, values)
@@ -506,6 +543,8 @@ def run(bench):
         "r_base_term_ohm": values["r_base_term"],
         "r_collector_term_ohm": values["r_collector_term"],
         "coupling_left_out_ff": 1e15 * abs(branch) / (2 * math.pi * TONE_HZ),
+        "switch_pb5_ff": 1e15 * switch["pb5"].imag / (2 * math.pi * TONE_HZ),
+        "switch_rfout_ff": 1e15 * switch["rfout"].imag / (2 * math.pi * TONE_HZ),
     }
     for number, current in enumerate(measured["cells_ma"], 1):
         figures[f"cell{number}_ic_ma"] = current

@@ -88,6 +88,7 @@ def test_mode_figures(tmp_path):
     found = figures.mode(tmp_path)
     assert found["gain_before_db"] == pytest.approx(12.04, abs=0.01)
     assert found["gain_bypass_db"] == pytest.approx(20 * np.log10(0.05), abs=0.01)
+    assert found["gain_step_db"] == pytest.approx(20 * np.log10(4.0 / 0.05), abs=0.02)
     assert found["time_in_ns"] == pytest.approx(0.5, abs=0.5)
     expected = 50 * (4 * 10 ** (-1 / 20) - 0.05) / 3.95
     assert found["time_out_ns"] == pytest.approx(expected, abs=0.5)

@@ -58,6 +58,44 @@ Each entry is a design failure met while building the circuit, with its cause an
 
 **Unknown tests in Icarus.** `$isunknown` of a concatenation returned 1 for some known values in Icarus 13, so the testbench's unknown-output monitor failed on every cycle. The monitor builds the vector in a variable first, and the reset test compares each bit with 0 and 1. A reset declared as `logic rst_n = 1'b0` also gave no negedge at time 0, so the asynchronous reset acted only at the first clock edge. The testbench drives reset low at 1 ns.
 
+**Bypass in the last-bit window.** The analog path cuts the DAC's reference before the synchroniser reports BYPASS, so an LSB decision taken in that window can be wrong. The LSB decision is held for three more clock edges before it is committed with DONE, and BYPASS abandons the search during that wait too. In RTL simulation there is no metastability, so a wait of one edge already passes every testbench case. The testbench can't tell a one-edge wait from the three-edge one, which covers a metastable first stage and a cut of up to 100 ns by reasoning alone.
+
+**Testbench race on BYPASS.** The first sweep of BYPASS across the last-bit window put its edges exactly on clock edges, so the outcome depended on the simulator's event order. The edges now sit 2.5 ns off the clock edges.
+
+**Restart saved the trial code.** Saving the earlier outputs at every start, rather than only from idle, passed the first testbench, because no case raised BYPASS in a search that had been restarted by TRIM_EN. That case was added, and it catches the slip.
+
+**Decision monitor after the longer wait.** The monitor that checks each sampled comparator decision looked at the decision held at the edge that raises DONE. The LSB is now taken three edges earlier, so the monitor keeps three edges of history.
+
+## Bypass switch
+
+**Resistance in the devices rather than the rppd.** The first switch put 20 ohm of the T's 25 ohm in an rppd with 150 um series devices, so that the on resistance, which was expected to halve from ss_hot to ff_cold, would matter little. The kit's sg13_lv_nmos moves only by 1.63 times (501 to 816 ohm um), while the wide devices put 61 fF on Pb5 and 85 fF on RFOUT. Amplify S21 at ss_hot fell to 8.62 dB and bypass S21 at ff_cold to -13.6 dB. The series devices are now 70 um (8.5 ohm each at tt) with an 8 ohm rppd, which also lets R rise hot together with the rsil terminations.
+
+**Open arm tied to Pb5.** Biasing the switch's output arm from Pb5, to reverse-bias it in amplify mode, dropped amplify K from 33 to 12 at tt through the resistive back path, and it would recharge the 3 pF DC block from VB1 through Rtb with a time constant near 290 ns after each exit from bypass (the mechanism of B5). The arm is biased from the T's grounded middle.
+
+**A 1 pF DC block.** A smaller block, tried to flatten the bypass gain, cost 0.3 dB at 10.6 GHz (15 ohm of reactance). The block is 3 pF.
+
+**Bypass S11 at ff_cold.** Bypass S11 is -6.4 dB at ff_cold. With ideal resistors in place of the switch, a 15, 25 and 35 ohm path gives S11 of -6.15, -6.65 and -7.07 dB with S21 of -11.56, -12.91 and -14.07 dB, because the base termination is 37 ohm there and the switch path only lowers Pb5 further. Three trials of the switch, recorded by `make bypass-trials` (runs/bypass_trials.txt), confirm it: the plan's split (-6.32 dB, S21 -13.54 dB), an rsil series resistor that follows the terminations (-6.32 dB, S21 -12.75 dB) and a 21 ohm rppd (-6.90 dB, S21 -14.39 dB). The row stays pending as out of reach with its best figure.
+
+**A bypass that never engages passes the rows.** With the cells left on, every bypass row of S-parameters passes except compression. The row bypass_s21_max (at most -8 dB) fails the plain amplifier and is met in bypass with about 2 dB of margin.
+
+## Cell header and mode sequence
+
+**Cut switch moved the trim.** A 5 ohm NMOS at the foot of the 9.7 kohm unit reference shifted the unit current by 0.05%, and the ss_hot trim moved from code 21 to 22 (cells +1.8%). The cut now opens the reference's diode connection instead, which carries no DC current, so the trim is unchanged.
+
+**VCAS lagged the ramp.** With the divider hung from vcell and its bypass to VSS, VCAS lagged vcell by 0.8 kohm times 7 pF, and with -18 dBm applied a cascode reached 1.57 V coming out of bypass at tt. The divider's bypass (10 pF) now returns to vcell, so VCAS follows the ramp (1.386 V at tt, 1.439 V at ff_cold). VCAS must never lead vcell, because the cascode then takes the whole stack.
+
+**Reference slower than planned.** The unit reference gate takes 35 to 45 ns to come back from VCC, a slew through 9.7 kohm and then a tail set by the reference's transconductance, where the plan had 12 ns. With the header ramping at once, the cells switched on in one step with vcell already high. The header's pull-down is now released 19 to 24 ns after BYPASS falls.
+
+**Slow entry at ss_hot.** `through` rose 87 ns after BYPASS at ss_hot, from the gate's climb to the plateau, a slow tail while the saturated cells stop sinking the Miller current, and the sense delay. Halving the pull-up resistor (a fast ramp into bypass is safe, because VCAS then lags upward and lowers the cascode's Vce), a 10 um vcell pull-down and a shorter sense delay brought it to 43 ns.
+
+**Mode bench time.** The mode transient took 11 minutes at reltol 1e-4. It sets reltol 1e-3 after the trim search, which moved the peak Vce by 1 mV and the output tone by 0.15 dB, and it now takes about 3 minutes a corner.
+
+**Time step too small at a breakpoint.** The ff_cold mode run stopped at 110 ns, on a breakpoint of the flat supply PWL kept after the trim. Once a code is held the supplies are plain DC sources.
+
+**Divider fault no longer caught.** Behind the header's drop the planted divider tap one segment high left the peak Vce at 1.43 to 1.49 V, inside the row. The fault now taps two segments high (k = 0.95).
+
+**Model off by the switch.** With the open switch in the netlist the model's S21 at 6.5 GHz stood 0.27 dB above the transistors at tt. The model bench now measures the open switch alone at its operating point (32 fF at Pb5 and 62 fF at RFOUT at tt) and adds it to the model's shunts at Pb5 and RFOUT, which brings the error back to 0.04 dB.
+
 ## Model
 
 **Two-tone level.** At -10 dBm a tone the model's IIP3 read about 1 dB lower than at -20 dBm (0.44 against 1.40 dBm at tt), while the IM3 slope was still exactly 3, because the model's nonlinearity is a pure cubic and only the fundamental had compressed. The slope check can't see this on a pure cubic. The test now runs at -30 and -20 dBm a tone and takes the intercept at -30 dBm.
