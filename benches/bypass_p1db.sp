@@ -38,8 +38,33 @@ delete all
 * 0.08 dB at tt and halves the run.
 option reltol=1e-3
 
-save v(envelope) v(rfout)
+save v(envelope) v(rfout) v(xtop.vb1) v(xtop.xdac.ebias) v(xtop.xdac.ebias2)
+save v(xtop.b1) v(xtop.b2) v(xtop.b3) v(xtop.b4) v(xtop.c1) v(xtop.c2) v(xtop.c3) v(xtop.c4)
+save v(xtop.xcore.xg1_mid) v(xtop.xcore.xg2_mid) v(xtop.xcore.xg3_mid) v(xtop.xcore.xg4_mid)
+save v(xtop.xcore.xg1_e) v(xtop.xcore.xg2_e) v(xtop.xcore.xg3_e) v(xtop.xcore.xg4_e)
 tran 2p 51n 0 4p
 wrdata p1db.dat v(envelope) v(rfout)
+
+* stress on the off hbts over the whole sweep, to +18 dBm: the largest vce and the most negative
+* base-emitter voltage of the input devices, whose bases carry the signal
+let vce_all = vector(10)
+let vbe_all = vector(4)
+let vce_all[0] = vecmax(v(xtop.vb1)-v(xtop.xdac.ebias))
+let vce_all[1] = vecmax(v(xtop.vb1)-v(xtop.xdac.ebias2))
+let vce_all[2] = vecmax(v(xtop.xcore.xg1_mid)-v(xtop.xcore.xg1_e))
+let vce_all[3] = vecmax(v(xtop.xcore.xg2_mid)-v(xtop.xcore.xg2_e))
+let vce_all[4] = vecmax(v(xtop.xcore.xg3_mid)-v(xtop.xcore.xg3_e))
+let vce_all[5] = vecmax(v(xtop.xcore.xg4_mid)-v(xtop.xcore.xg4_e))
+let vce_all[6] = vecmax(v(xtop.c1)-v(xtop.xcore.xg1_mid))
+let vce_all[7] = vecmax(v(xtop.c2)-v(xtop.xcore.xg2_mid))
+let vce_all[8] = vecmax(v(xtop.c3)-v(xtop.xcore.xg3_mid))
+let vce_all[9] = vecmax(v(xtop.c4)-v(xtop.xcore.xg4_mid))
+let vbe_all[0] = vecmin(v(xtop.b1)-v(xtop.xcore.xg1_e))
+let vbe_all[1] = vecmin(v(xtop.b2)-v(xtop.xcore.xg2_e))
+let vbe_all[2] = vecmin(v(xtop.b3)-v(xtop.xcore.xg3_e))
+let vbe_all[3] = vecmin(v(xtop.b4)-v(xtop.xcore.xg4_e))
+let bypass_vce_max_v = vecmax(vce_all)
+let bypass_vbe_min_v = vecmin(vbe_all)
+print bypass_vce_max_v bypass_vbe_min_v
 .endc
 .end

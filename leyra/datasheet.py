@@ -25,6 +25,7 @@ RATING_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 RATING_FREQUENCIES_GHZ = (3.1, 6.5, 10.6)
 RATING_LEVELS = (("m30", "-30 dBm"), ("m18", "-18 dBm"), ("m10", "-10 dBm"), ("rating", "at the rating"))
 VERIFICATION_BENCHES = ("logic", "flow")
+BYPASS_BENCHES = ("bypass_sp", "bypass_p1db", "mode", "bypass_power")
 MODEL_FIGURES = (("s21_model_db", "S21 of the model at 6.5 GHz", "dB"), ("gm_ms", "cell transconductance at 6.5 GHz, mean of the four cells", "mS"))
 
 PARAMETERS = {
@@ -49,7 +50,20 @@ PARAMETERS = {
     "flow_violations": "violations after detailed routing",
     "flow_setup": "worst setup slack",
     "flow_hold": "worst hold slack",
+    "bypass_s21_min": "S21 in bypass, lowest from 3.1 to 10.6 GHz",
+    "bypass_s21_max": "S21 in bypass, highest from 3.1 to 10.6 GHz",
+    "bypass_flatness": "S21 flatness in bypass, plus or minus",
+    "bypass_s11_max": "S11 in bypass, highest from 3.1 to 10.6 GHz",
+    "bypass_s22_max": "S22 in bypass, highest from 3.1 to 10.6 GHz",
+    "bypass_k": "Rollett K in bypass, lowest from 0.1 to 30 GHz",
+    "bypass_ip1db": "input 1 dB compression point in bypass at 6.5 GHz",
+    "mode_vce_max": "peak Vce of any HBT through a mode change, -18 dBm, +5 dBm in bypass",
+    "mode_time": "time from a BYPASS edge to within 1 dB of the settled gain",
+    "mode_bias_return": "cell current after a bypass against before",
+    "bypass_power": "supply power in bypass, both rails",
+    "mode_gain_step_goal": "gain step from amplify mode to bypass at 6.5 GHz",
 }
+GROUPS = ("electrical", "verification", "bypass")
 SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "OpenROAD flow"}
 CONDITIONS = {"logic": "no process corner", "flow": "worst of the slow and fast corners, 5% derate"}
 
@@ -185,10 +199,18 @@ def table(lines):
     return "\n".join(["| " + " | ".join(header) + " |", "|" + "---|" * len(header)] + ["| " + " | ".join(line) + " |" for line in body])
 
 
+def group(row):
+    if row.bench in VERIFICATION_BENCHES:
+        return "verification"
+    return "bypass" if row.bench in BYPASS_BENCHES else "electrical"
+
+
 def characteristics(rows, corners, values, pending, spec_folder, run, benches):
+    if benches not in GROUPS:
+        raise MeasurementError(f"no group of rows is called {benches}")
     lines = [("Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Source")]
     for row in rows:
-        if (row.bench in VERIFICATION_BENCHES) != (benches == "verification"):
+        if group(row) != benches:
             continue
         parameter = PARAMETERS.get(row.name, row.about.split(";")[0])
         if row.name not in values:
@@ -367,6 +389,7 @@ def generate(spec_folder, ratings_record, datasheet, run, config="signoff/leyra.
     sections = {
         "electrical characteristics": characteristics(rows, corners, values, pending, spec_folder, run, "electrical"),
         "logic verification": characteristics(rows, corners, values, pending, spec_folder, run, "verification"),
+        "bypass characteristics": characteristics(rows, corners, values, pending, spec_folder, run, "bypass"),
         "model figures": model_figures(rows, corners, values, pending, spec_folder, run),
         "maximum rf input": ratings_table(cases),
         "supply current with a signal": signal_current_table(cases),

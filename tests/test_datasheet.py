@@ -38,6 +38,9 @@ def test_characteristics(case):
     assert row_of(text, "supply power after trim, no signal")[1] == "tt only"
     assert row_of(text, "S21 of the Verilog-A model against the transistors, 6.5 GHz")[2:5] == ["pending"] * 3
     assert row_of(text, "failed checks of the logic testbench")[-1] == "RTL in Icarus"
+    bypass = row_of(text, "S21 in bypass, lowest from 3.1 to 10.6 GHz")
+    assert bypass[2:5] == ["-12.96", "-11.96", "-11.77"] and bypass[6] == "at least -13"
+    assert text.index("S21 in bypass") > text.index("## Bypass") > text.index("failed checks of the logic testbench")
     assert "Figures from the test run" in text
     assert "The model has not been run yet" in text
     assert "Text after the sections stays." in text
@@ -88,8 +91,9 @@ def test_missing_sample_fails(case):
                                   "s21_min,tt 27C,11.2,dB,schematic", "s21_min,tt,11.2,dB,guessed"])
 def test_unparsed_value_fails(case, line):
     values = case / "values.csv"
-    values.write_text(values.read_text() + line + "\n")
-    assert "values.csv:20" in failing(case)
+    text = values.read_text()
+    values.write_text(text + line + "\n")
+    assert f"values.csv:{len(text.splitlines()) + 1}" in failing(case)
 
 
 def test_unknown_row_fails(case):

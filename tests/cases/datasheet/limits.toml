@@ -77,3 +77,10 @@ figure = "flow.route_violations"
 max = 0
 corners = ["tt"]
 about = "violations left by the stock OpenROAD flow after detailed routing"
+
+[[spec]]
+name = "bypass_s21_min"
+figure = "bypass_sp.s21_min_db"
+min = -13
+unit = "dB"
+about = "lowest S21 from 3.1 to 10.6 GHz in bypass"

@@ -11,6 +11,11 @@ placeholder
 <!-- generated: logic verification; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
 <!-- end generated: logic verification -->
 
+## Bypass
+
+<!-- generated: bypass characteristics; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
+<!-- end generated: bypass characteristics -->
+
 <!-- generated: model figures; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
 <!-- end generated: model figures -->
 
