@@ -110,24 +110,21 @@ two-tone: rtl layout
 	$(call record,runs/two_tone_tt.txt,$(SIGNOFF) sim signoff/ratings/ratings.toml two_tone --corner tt -j 1 --out build/signoff/two_tone)
 
 # a production trim at 27 C and 2.5 V on each corner's process, its code then held at the corner's own
-# temperature and supply: cell currents and S21 with no new trim, kept in runs/
+# temperature and supplies (corner:temp:vdd:vddl): cell currents and S-parameters, kept in runs/
 .PHONY: held-code
-HELD_CORNERS ?= ss_hot ss_cold ff_cold
+HELD_CORNERS ?= tt:27:2.5:1.2 ss_hot:85:2.375:1.08 ss_cold:-20:2.375:1.08 ff_cold:-20:2.625:1.32
 HELD_RUNS ?= build/signoff/held
 held-code: rtl layout
 	@mkdir -p runs $(HELD_RUNS); status=0; record=runs/held_code.txt; \
 	changes=$$(git status --short benches cells rtl leyra layout signoff | tr '\n' ' '); \
 	[ -z "$$changes" ] || changes="$$changes(diff sha256 $$(git diff HEAD -- benches cells rtl leyra layout signoff | sha256sum | cut -c1-12))"; \
 	echo "$$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD), uncommitted: $${changes:-none}" > $$record; \
-	for corner in $(HELD_CORNERS); do \
-		command="$(SIGNOFF) sim signoff/leyra.toml sp --corner $$corner --at temp=27 --at vdd=2.5 --at vddl=1.2 -j 1 --out $(HELD_RUNS)/$${corner}_trim"; \
-		{ echo; echo "$$ $$command"; $$command 2>&1; echo "exit status $$?"; } > $(HELD_RUNS)/$$corner.txt; \
-		code=$$(grep -o 'trim_code=[0-9]*' $(HELD_RUNS)/$$corner.txt | head -n 1 | cut -d= -f2); \
-		if [ -z "$$code" ]; then echo "no trim code at $$corner" >> $(HELD_RUNS)/$$corner.txt; status=1; code=-1; fi; \
-		command="$(SIGNOFF) sim signoff/leyra.toml sp --corner $$corner --at trim_hold=$$code -j 1 --out $(HELD_RUNS)/$${corner}_held"; \
-		{ echo; echo "$$ $$command"; $$command 2>&1; echo "exit status $$?"; } >> $(HELD_RUNS)/$$corner.txt; \
-		cat $(HELD_RUNS)/$$corner.txt >> $$record; \
-		[ "$$(grep -c '^exit status 0$$' $(HELD_RUNS)/$$corner.txt)" = 2 ] || status=1; \
+	for case in $(HELD_CORNERS); do \
+		set -- $$(echo $$case | tr ':' ' '); \
+		command="$(SIGNOFF) sim signoff/ratings/ratings.toml held_code --corner $$1 --at temp=27 --at vdd=2.5 --at vddl=1.2 --at held_temp=$$2 --at held_vdd=$$3 --at held_vddl=$$4 -j 1 --out $(HELD_RUNS)/$$1"; \
+		{ echo; echo "$$ $$command"; $$command 2>&1; result=$$?; \
+		  cat $(HELD_RUNS)/$$1/spec/held_code/*/post.log; echo "exit status $$result"; } >> $$record; \
+		[ "$$(tail -n 1 $$record)" = "exit status 0" ] || status=1; \
 	done; cat $$record; exit $$status
 
 # the sp bench at ss_hot, again with the wiring's resistance at the high corner put into the extraction, kept in runs/
