@@ -83,11 +83,13 @@ define record
 	cat $(1); grep -q '^exit status 0$$' $(1)
 endef
 
-# design trials of the bypass switch for S11 and S21 at ff_cold, each a patch of tests/cases/bypass_trials
-# applied to a copy of the project, beside the design as it is; kept in runs/bypass_trials.txt
+# design trials of the bypass switch at ff_cold and at the crossing of slow devices and fast passives,
+# each a patch of tests/cases/bypass_trials applied to a copy of the project, beside the design as it is;
+# kept in runs/bypass_trials.txt
 .PHONY: bypass-trials
 BYPASS_TRIALS := $(basename $(notdir $(wildcard tests/cases/bypass_trials/*.patch)))
 TRIAL_RUNS ?= build/trials
+TRIAL_CORNERS ?= ff_cold ss_fast_passives
 bypass-trials:
 	@mkdir -p runs $(TRIAL_RUNS); status=0; record=runs/bypass_trials.txt; \
 	changes=$$(git status --short benches cells rtl leyra layout signoff tests/cases | tr '\n' ' '); \
@@ -99,10 +101,14 @@ bypass-trials:
 		  if [ $$trial != design ]; then patch -p1 -d $$copy < tests/cases/bypass_trials/$$trial.patch || echo "patch failed"; fi; \
 		  $(MAKE) --no-print-directory -C $$copy rtl layout > $$copy.build.log 2>&1 || echo "build failed"; \
 		  grep -E '^(xs1|xs2|xrs) ' $$copy/cells/bypass_switch.sp; \
-		  (cd $$copy && $(SIGNOFF) sim signoff/leyra.toml switch_sp --corner ff_cold -j 1 --out ../$$trial.run) > $$copy.sim.log 2>&1; \
-		  result=$$?; grep -E '^row |^error' $$copy.sim.log; cat $(TRIAL_RUNS)/$$trial.run/spec/switch_sp/ff_cold/post.log; \
-		  echo "exit status $$result"; } >> $$record; \
-	done; cat $$record; ! grep -qE '^(patch failed|build failed)' $$record
+		  for corner in $(TRIAL_CORNERS); do \
+		    (cd $$copy && $(SIGNOFF) sim signoff/crossings/crossings.toml switch_sp --corner $$corner -j 1 --out ../$$trial.$$corner) > $$copy.$$corner.log 2>&1; \
+		    result=$$?; echo "corner $$corner"; grep -E '^error' $$copy.$$corner.log; \
+		    grep -E '^(s21_min_db|s11_max_db|s22_max_db|flatness_db) ' $(TRIAL_RUNS)/$$trial.$$corner/spec/switch_sp/$$corner/post.log; \
+		    grep -oE 'amp_(s21_min|s11_max|s22_max)_db=[-0-9.e]+' $$copy.$$corner.log; \
+		    echo "exit status $$result"; \
+		  done; } >> $$record; \
+	done; cat $$record; ! grep -qE '^(patch failed|build failed)|^exit status [1-9]' $$record
 
 # the transistors' two-tone test at tt, beside the model's IIP3
 .PHONY: two-tone

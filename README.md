@@ -1,23 +1,25 @@
 # leyra-span
 
-Leyra-span is the receive front end of an ultra-wideband body-area radio on IHP SG13G2: a four-cell distributed low-noise amplifier for 3.1 to 10.6 GHz with a production trim of its bias current. Two 50 ohm artificial lines, built from lumped inductors and cap_cmim, carry the signal past four emitter-degenerated cascode npn13G2 cells, whose collector currents add in phase on the output line. A capacitor Cd on each collector matches the phase velocity of the two lines, and m-derived half sections (m = 0.6) at the line ends hold the match. A 5-bit current DAC sets the cell current, and a StrongARM comparator with a small SystemVerilog state machine finds the DAC code once, by binary search of a replica current against a bench reference.
+Leyra-span is the receive front end of an ultra-wideband body-area radio on IHP SG13G2: a four-cell distributed low-noise amplifier for 3.1 to 10.6 GHz with a production trim of its bias current. Two 50 ohm artificial lines, built from lumped inductors and cap_cmim, carry the signal past four emitter-degenerated cascode npn13G2 cells, whose collector currents add in phase on the output line. A capacitor Cd on each collector matches the phase velocity of the two lines, and m-derived half sections (m = 0.6) at the line ends hold the match. A 5-bit current DAC sets the cell current, and a StrongARM comparator with a small SystemVerilog state machine finds the DAC code once, by binary search of a replica current against a bench reference. For a strong transmitter nearby, the BYPASS pin switches the cells off through a header on their supply and joins the base line's far end to RFOUT through a MOS switch, about 22 dB below the amplifier's gain.
 
 ## Block diagram
 
 ```
-                          VCC - choke -+
- VSS - Cbp - Rtc - Pc0 - Le - c1 - Lc - c2 - Lc - c3 - Lc - c4 - Le - Pc5 - Cdc -> RFOUT
-                         |     |         |         |         |     |
-                        arm    G1        G2        G3        G4   arm      <- VCAS (cascode_divider)
-                         |     |         |         |         |     |
- RFIN -> Cdc - Pb0 - Le - b1 - Lb - b2 - Lb - b3 - Lb - b4 - Le - Pb5 - Rtb - VB1 (bias_dac)
+                VCC - cell_header - vcell - choke -+
+ VSS - Cbp - Rtc - Pc0 - Le - c1 - Lc - c2 - Lc - c3 - Lc - c4 - Le - Pc5 - Cdc -+-> RFOUT
+                         |     |         |         |         |     |            |
+                        arm    G1        G2        G3        G4   arm    bypass_switch   <- VCAS (cascode_divider on vcell)
+                         |     |         |         |         |     |            |
+ RFIN -> Cdc - Pb0 - Le - b1 - Lb - b2 - Lb - b3 - Lb - b4 - Le - Pb5 ------------+
+                                                                         Rtb - VB1 (bias_dac)
 
  IREF -> Rref - VREF --+
  bias_dac replica - Rsense - VSENSE --+-> strongarm - CMP -> trim_sar - CODE[4:0] -> bias_dac
  CLK, RST_N, TRIM_EN -> strongarm, trim_sar
+ BYPASS -> cell_header (sequencer) -> cut -> bias_dac, through -> bypass_switch; BYPASS -> trim_sar
 ```
 
-Cell Gk joins the base-line node bk and the collector-line node ck. The reverse wave on the collector line dies in Rtc at the c1 end, and the forward wave leaves after c4.
+Cell Gk joins the base-line node bk and the collector-line node ck. The reverse wave on the collector line dies in Rtc at the c1 end, and the forward wave leaves after c4. In bypass the header's output vcell ramps to VSS before the bias is cut and the switch closes, and out of bypass the bias returns before vcell ramps up, so no HBT sees more than 1.5 V on the way.
 
 ## Results
 
@@ -89,11 +91,11 @@ The tightest headroom is at 85 C with fast HBTs, where the input device reaches 
 | ngspice 45 with the PDK's OSDI models | every bench |
 | Icarus Verilog 13 | the trim logic, through ngspice's d_cosim, and its own testbench and reset test |
 | Python 3.11 with numpy and pytest | the measurement code in leyra/ and its tests |
-| KLayout 0.30 with the PDK's PCells ($PYTHON_EXE), and the klayout module from PyPI | layout/da_core.py, and the matching check in leyra/matching.py |
+| KLayout 0.30 with the PDK's PCells ($PYTHON_EXE), and the klayout module from PyPI | layout/da_core.py, and the matching check in leyra/matching.py; the wiring resistance is computed from the PDK's Magic extraction rules |
 | Magic and Netgen | extraction and LVS of the core, run by signoff |
 | OpenVAF | compiles model/leyra_da.va for ngspice (`make model`) |
 | Yosys with its built-in read_slang, OpenROAD and the OpenROAD flow scripts ($FLOW_HOME) | trim_sar from RTL to a routed block, run by flow/run.sh up to the flow's `finish` target. The flow's own `make lvs` fails as installed and is not run. |
-| matplotlib | `make plots` only, which installs it |
+| matplotlib | the plots (`make plots`) and their tests; .ci/run installs it |
 
 Two commands set the project up and check it:
 
@@ -102,7 +104,7 @@ Two commands set the project up and check it:
 
 | Target | Product |
 |---|---|
-| `make layout` | build/gds/da_core.gds and doc/da_core_layout.png, drawn afresh from the cell netlists |
+| `make layout` | build/gds/da_core.gds and doc/da_core_layout.png, drawn afresh from the cell netlists, and build/gds/da_core_wiring.txt, the series resistance of each wide path |
 | `make model` | build/model/leyra_da.osdi, the amplifier's Verilog-A model compiled by OpenVAF |
 | `make logic` | trim_sar's self-checking Icarus testbench and reset test, outside signoff |
 | `make flow` | trim_sar through the stock OpenROAD flow into build/flow, and doc/trim_sar_routed.png |
@@ -112,26 +114,32 @@ Two commands set the project up and check it:
 | `make trim-stats` | the trim search with 100 mismatch samples at tt, kept in runs/trim_100_tt.txt and, sample by sample, runs/trim_100_tt_samples.txt |
 | `make plots` | the plots of this page and of the datasheet, from their own runs at the four corners |
 | `make datasheet` | the generated tables of doc/datasheet.md, from a whole signoff run and runs/max_input.txt |
+| `make wiring-record` | the sp bench at ss_hot with the wiring's resistance at the high corner put into the extraction, kept in runs/wiring_ss_hot.txt |
+| `make held-code` | a trim at 27 C and 2.5 V on each corner's process, the code held at the corner's temperature and supplies, kept in runs/held_code.txt |
+| `make two-tone` | the transistors' two-tone test at tt, beside the model's IIP3, kept in runs/two_tone_tt.txt |
+| `make bypass-trials` | design trials of the bypass switch at ff_cold (patches in tests/cases/bypass_trials), kept in runs/bypass_trials.txt |
 
 ## Layout of the project
 
 | Path | Content |
 |---|---|
-| cells/ | one block a file: gain_cell, da_core, line_inductors, da_lines (the two lumped lines and the choke), cascode_divider, bias_dac, strongarm, the logic's SPICE view trim_sar, and the top netlist leyra_span |
+| cells/ | one block a file: gain_cell, da_core, line_inductors, da_lines (the two lumped lines and the choke), cell_header (the cells' supply switch and the mode sequencer), bypass_switch, level_shifter, cascode_divider, bias_dac, strongarm, the logic's SPICE view trim_sar, and the top netlist leyra_span |
 | layout/ | da_core.py, the layout script of the drawn core, and picture.py, which draws the layout pictures |
 | rtl/ | trim_sar.sv and its wrapper for d_cosim |
 | model/ | leyra_da.va, the Verilog-A model of the amplifier |
 | flow/ | the OpenROAD flow's configuration and SDC for trim_sar, and run.sh, which runs the flow and times the routed block |
-| benches/ | the ngspice decks, one a bench: harness.sp holds the supplies, clock, reset and reference current of the macro, trim_search.sp the search transient that every bench but core_sp, bias_dc and comparator runs, and trim_first.sp that search followed by the hold of its code. core_sp simulates the extracted core alone for signoff/core.toml. bias_dc and comparator are block benches for design work and the crossings, run with `signoff sim`, and no row uses them. |
-| leyra/ | measurement code for the figures that a deck cannot print: band figures, Rollett K and abs(Delta), noise figure, P1dB and gain from transient records, and the matching check of the drawn core; the command benches model (block runs, the model and the transistors), logic and flow; the plots and the datasheet's generator |
+| benches/ | the ngspice decks, one a bench: harness.sp holds the supplies, clock, reset, BYPASS and reference current of the macro, trim_search.sp the search transient that every bench but core_sp, bias_dc, comparator, switch_sp and switch_p1db runs, and trim_first.sp that search followed by the hold of its code. core_sp simulates the extracted core alone for signoff/core.toml. bias_dc, comparator, switch_sp and switch_p1db are block benches for design work and the crossings, run with `signoff sim`, and no row uses them. held_code, two_tone and max_input are record benches of signoff/ratings/ratings.toml. |
+| leyra/ | measurement code for the figures that a deck cannot print: band figures, Rollett K and abs(Delta), noise figure, P1dB, two-tone IIP3, mode-change settling and gain from transient records, the maximum RF input, the matching check and the wiring resistance of the drawn core; the command benches model (block runs, the model and the transistors), logic and flow; the netlist reader of the model bench and the layout script; the plots and the datasheet's generator |
 | signoff/ | leyra.toml (the whole circuit, the model and the logic, kind models), core.toml (the drawn core alone, kind analog), their locked limits, crossings/crossings.toml and ratings/ratings.toml for the record runs, and pending, the list of open items |
-| tests/ | pytest tests of the measurement code, the model's fits, the datasheet generator and the matching check; logic/, trim_sar's SystemVerilog testbench and reset test; cases/, inputs written for the tests; faults/, the planted faults that signoff applies to copies |
-| runs/ | records of the runs outside CI: the crossings, the maximum RF input and the trim statistics |
+| tests/ | pytest tests of the measurement code, the model's fits, the datasheet generator, the matching check and the wiring resistance; logic/, trim_sar's SystemVerilog testbench and reset test; cases/, inputs written for the tests and the design trials of the bypass switch; faults/, the planted faults that signoff applies to copies |
+| runs/ | records of the runs outside CI: the crossings, the maximum RF input, the trim statistics, the wiring resistance at ss_hot, the held code, the transistors' two-tone test and the bypass switch trials |
 | doc/ | datasheet.md (the reference manual), design_review.rst (review findings and what covers them), design_notes.md (design failures, cause and fix), the plots and layout pictures |
 
 ## How the benches trim first
 
 Every bench that is taken after trim first runs the search in a transient: the supplies ramp up, RST_N is released at 200 ns, TRIM_EN rises at 500 ns, and the code is read from the CODE pins at 3.1 us, where DONE must be high. ngspice's Icarus shim can run only once in a session, so a bench that needs a second analysis sets the global parameter `trim_hold` to the found code with `alterparam` and `reset`. The logic's SPICE view then drives the same kit output buffers from kit tie cells, and the supplies start at their final values. The trim bench reads its figures inside the search transient, with no reset, so its mismatch draw is the one that was trimmed.
+
+BYPASS is low through the search in every bench. The bypass benches then set `bypass_on = 1` with `alterparam` and `reset`, which holds BYPASS high from the operating point on, and the mode bench places one rising and one falling edge with `bypass_rise` and `bypass_fall`. BYPASS is driven through 50 ohm with 100 ps edges, like the other logic inputs.
 
 ## Open items
 

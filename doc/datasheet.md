@@ -1,23 +1,25 @@
 # leyra-span datasheet
 
-Leyra-span is a hard receive front end for ultra-wideband radios on IHP SG13G2. It is a four-cell distributed low-noise amplifier for 3.1 to 10.6 GHz with 50 ohm ports and a production trim of its bias current. Two 50 ohm artificial lines of lumped inductors and cap_cmim carry the signal past four emitter-degenerated cascode npn13G2 cells, whose collector currents add in phase on the output line. A 5-bit current DAC sets the cell current, and a StrongARM comparator with a small state machine finds the DAC code once, by a binary search of a replica current against the reference current at IREF.
+Leyra-span is a hard receive front end for ultra-wideband radios on IHP SG13G2. It is a four-cell distributed low-noise amplifier for 3.1 to 10.6 GHz with 50 ohm ports and a production trim of its bias current. Two 50 ohm artificial lines of lumped inductors and cap_cmim carry the signal past four emitter-degenerated cascode npn13G2 cells, whose collector currents add in phase on the output line. A 5-bit current DAC sets the cell current, and a StrongARM comparator with a small state machine finds the DAC code once, by a binary search of a replica current against the reference current at IREF. For a strong transmitter nearby, BYPASS switches the cells off and passes the signal around them, about 22 dB below the amplifier's gain.
 
 ## Block diagram
 
 ```
-                          VCC - choke -+
- VSS - Cbp - Rtc - Pc0 - Le - c1 - Lc - c2 - Lc - c3 - Lc - c4 - Le - Pc5 - Cdc -> RFOUT
-                         |     |         |         |         |     |
-                        arm    G1        G2        G3        G4   arm      <- VCAS (cascode_divider)
-                         |     |         |         |         |     |
- RFIN -> Cdc - Pb0 - Le - b1 - Lb - b2 - Lb - b3 - Lb - b4 - Le - Pb5 - Rtb - VB1 (bias_dac)
+                VCC - cell_header - vcell - choke -+
+ VSS - Cbp - Rtc - Pc0 - Le - c1 - Lc - c2 - Lc - c3 - Lc - c4 - Le - Pc5 - Cdc -+-> RFOUT
+                         |     |         |         |         |     |            |
+                        arm    G1        G2        G3        G4   arm    bypass_switch   <- VCAS (cascode_divider on vcell)
+                         |     |         |         |         |     |            |
+ RFIN -> Cdc - Pb0 - Le - b1 - Lb - b2 - Lb - b3 - Lb - b4 - Le - Pb5 ------------+
+                                                                         Rtb - VB1 (bias_dac)
 
  IREF -> Rref - VREF --+
  bias_dac replica - Rsense - VSENSE --+-> strongarm - CMP -> trim_sar - CODE[4:0], DONE, RANGE_END
  CLK, RST_N, TRIM_EN -> trim_sar -> comparator clock -> strongarm
+ BYPASS -> cell_header (sequencer) -> cut -> bias_dac, through -> bypass_switch; BYPASS -> trim_sar
 ```
 
-Cell Gk joins the base-line node bk and the collector-line node ck. The reverse wave on the collector line is absorbed by Rtc at the c1 end, and the forward wave leaves after c4. The line inductors and the choke are lumped models outside the drawn core (da_core).
+Cell Gk joins the base-line node bk and the collector-line node ck. The reverse wave on the collector line is absorbed by Rtc at the c1 end, and the forward wave leaves after c4. The line inductors and the choke are lumped models outside the drawn core (da_core). In bypass the input wave, which already arrives at Pb5 beside RFOUT, passes through bypass_switch to RFOUT.
 
 ## Pins
 
@@ -32,6 +34,7 @@ Cell Gk joins the base-line node bk and the collector-line node ck. The reverse 
 | CLK | input | VDDL | trim clock, 10 MHz |
 | RST_N | input | VDDL | asynchronous reset, active low |
 | TRIM_EN | input | VDDL | a rising edge starts one binary search |
+| BYPASS | input | VDDL | high: the cells are off and the bypass path joins the base line's far end to RFOUT; the trim code is held |
 | CODE4 to CODE0 | output | VDDL | trim code, CODE4 is the MSB; it drives the DAC and is held after the search |
 | DONE | output | VDDL | high once a search has ended |
 | RANGE_END | output | VDDL | high with DONE when the search ended at code 0 or 31 |
@@ -60,6 +63,47 @@ RANGE_END reports that the search ended at code 0 or 31. The search never compar
 
 The trimmed current follows VCC, because the DAC's unit reference is (VCC - Vsg)/R. The trim must be repeated after a change of supply (see Supply sensitivity).
 
+## Modes
+
+| Mode | BYPASS | Gain cells | Bypass path | Trim |
+|---|---|---|---|---|
+| amplify | low | on, about 3 mA each, from cell_header's output (vcell) | open, its middle grounded | code held, a search runs on a rising TRIM_EN |
+| bypass | high | off, every HBT terminal within the signal swing of 0 V | closed | code held, a running search is abandoned, TRIM_EN is ignored |
+
+In bypass cell_header cuts the cells' supply, bias_dac cuts its unit reference and pulls VB1 to VSS, and the cascode divider, which hangs from vcell, draws nothing. A series, shunt, series T of sg13_lv NMOS with an rppd and a DC block on the RFOUT side joins the base line's far end (Pb5) to RFOUT. The terminations stay, so the input sees the base line ending in Rtb beside the path, and the output sees the collector line beside the load. The code is held through the bypass, so the gain comes back trimmed.
+
+### Mode change
+
+A mode change needs no clock. Its order comes from cell_header's own delays and from sensing vcell, so that no HBT sees more than 1.5 V while the stack's voltage and its bias move.
+
+| Step | Into bypass (BYPASS rises) | Out of bypass (BYPASS falls) |
+|---|---|---|
+| 1 | vcell ramps down at 130 to 155 mV/ns with the cells still biased, set by a 4 pF Miller capacitor on the header | the T opens and the unit reference and VB1 come back, which takes 35 to 45 ns |
+| 2 | once vcell is sensed below 0.6 to 0.8 V and 8 to 10 ns later, the unit reference is cut, VB1 is pulled to VSS and the T closes | 19 to 24 ns after BYPASS falls the header's gate is released, and vcell ramps up at 55 to 85 mV/ns |
+| settled | within 1 dB of the bypass gain 39 to 51 ns after the edge | within 1 dB of the amplifier's gain 47 to 68 ns after the edge |
+
+The mode bench runs one bypass at each corner at VCC = 2.625 V, with -18 dBm at 6.5 GHz in amplify mode and +5 dBm in bypass. Its rows hold the peak Vce of every HBT through both changes, the time to within 1 dB of the settled gain, and the cell current 100 to 110 ns after BYPASS falls against the current before. It also prints the step that each change puts on RFOUT, about 40 mV into bypass (the ramp coupling through the output DC block) and about 20 mV out of it.
+
+### Bypass and the trim logic
+
+trim_sar takes BYPASS through a two-stage synchroniser. A search that is running when BYPASS is seen is abandoned, with CODE, DONE and RANGE_END returned to their values from before that search, and the comparator clock stops. The analog path cuts the DAC's reference before the synchroniser reports BYPASS, so the search holds its last decision for three CLK edges before it commits it and raises DONE, and a BYPASS seen in that wait abandons the search too. DONE therefore rises on the 21st rising CLK edge after TRIM_EN.
+
+| Sequence | Outcome |
+|---|---|
+| BYPASS rises during a search | abandoned 2 to 3 CLK cycles later, outputs back to their earlier values |
+| TRIM_EN rises while BYPASS is high | ignored, and not remembered after BYPASS falls |
+| RST_N released with BYPASS high | CODE = 13, DONE and RANGE_END low, until BYPASS falls and TRIM_EN rises |
+| TRIM_EN rises after BYPASS falls | a normal search, once BYPASS has been low for 3 CLK cycles |
+
+BYPASS must stay high for at least two CLK periods (200 ns). A shorter pulse can pass between CLK edges unseen by the synchroniser while the analog path still cuts the reference, and a search running then could commit a wrong code. A system that ties TRIM_EN high to trim after every reset must release RST_N with BYPASS low, because a TRIM_EN that is high from reset is not taken as an edge once BYPASS has held the search off.
+
+### Bypass characteristics
+
+The figures are taken with BYPASS high from the operating point on, after the trim search, and the mode rows at VCC = 2.625 V. Bypass S11 at ff_cold stays above its -7 dB limit. There the base termination is 37 ohm, and any series path that keeps bypass S21 above -13 dB loads Pb5 further, so the row is listed as out of reach with its best figure (doc/design_notes.md has the trials).
+
+<!-- generated: bypass characteristics; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
+<!-- end generated: bypass characteristics -->
+
 ## Absolute maximum ratings
 
 Beyond these ratings an HBT can exceed 1.5 V of collector-emitter voltage, the specification's limit. Only the ranges below were simulated, so no wider supply or temperature rating is given.
@@ -70,9 +114,12 @@ Beyond these ratings an HBT can exceed 1.5 V of collector-emitter voltage, the s
 | VDDL | 1.32 V | the highest simulated logic supply |
 | ambient temperature, operating | -20 to 85 C | the simulated range |
 | Vce of any HBT, signal included | 1.5 V | the specification's headroom limit |
-| available RF power at RFIN | see the table below | |
+| available RF power at RFIN, amplify mode | see the table below | |
+| available RF power at RFIN, bypass | +5 dBm | the highest input of the mode bench, at which every HBT stays under 1.5 V at every corner |
 
 The maximum RF input is the highest available power from a 50 ohm source at which every HBT stays under 1.5 V of peak collector-emitter voltage at VCC = 2.625 V, after the trim search. It is measured by the max_input bench (signoff/ratings/ratings.toml) at each frequency and locked corner with a power staircase from -30 to 0 dBm, in steps of 1 dB from -14 dBm. Each step lasts long enough for the rectified current and the bias to settle and is read over its last periods, and the rating is interpolated where the largest peak Vce of any HBT reaches 1.5 V. At 6.5 GHz the rating lies below the input 1 dB compression point at every corner, so the amplifier must not be driven into compression.
+
+In bypass the cells carry no current and their collectors sit near VSS, so the collector-emitter voltage stays low: over the bypass compression sweep up to +18 dBm at 6.5 GHz the largest Vce of any HBT is 1.18 V at ff_cold (bypass_p1db bench, `bypass_vce_max_v`). The input devices' bases carry the signal, however, and at +18 dBm their base-emitter junctions are reverse-biased by up to 3.8 V (`bypass_vbe_min_v`). The PDK documents read here give no rating for that stress, so the bypass rating stays at +5 dBm, the highest input simulated through a mode change.
 
 <!-- generated: maximum rf input; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
 Figures from `make max-input`, runs of 2026-12-22 04:26 UTC to 2026-12-22 04:31 UTC (commit 700ddc7), extracted core, VCC = 2.625 V, rounded down to 0.1 dB. The device in parentheses is the first HBT to reach 1.5 V. The absolute maximum RF input is -11.3 dBm.
@@ -154,6 +201,18 @@ The trim logic is simulated in Icarus during the search and by tie cells once th
 
 A held code does not follow the supply. With the code held after a trim at 2.5 V, the cell currents move by -8.2 % at 2.375 V and by +8.5 % at 2.625 V, and the replica current by -7.6 % and +7.6 %. A code trimmed at 2.375 V and held at 2.625 V leaves the cells 17.4 % high at ss_hot, and a code trimmed at 2.625 V and held at 2.375 V leaves them 15.6 % low at ff_cold. The figures come from the sp bench on the extracted core (held-code currents at both supply ends), the first pair at tt, in make check on a fresh clone of c011ded. The search must be rerun after any change of VCC.
 
+### Held code over temperature and supply
+
+A production trim runs once, at room temperature and the nominal supply, and the code then stays while the part warms, cools or sees another supply. `make held-code` (runs/held_code.txt, commit 8df71bf, extracted core with the other blocks as schematics) trims each corner's process at 27 C, 2.5 V and 1.2 V, then holds the code at the corner's own temperature and supplies.
+
+| Corner held at | Code trimmed at 27 C, 2.5 V | Cell current against the trim | S21, lowest in band |
+|---|---|---|---|
+| ss_hot (85 C, 2.375 V) | 18 | -9.6 % | 8.62 dB |
+| ss_cold (-20 C, 2.375 V) | 18 | -7.0 % | 10.18 dB |
+| ff_cold (-20 C, 2.625 V) | 8 | +8.9 % | 12.30 dB |
+
+Most of the change comes from the supply, through the unit reference's (VCC - Vsg)/R. At ss_hot the held code leaves S21 0.4 dB below the figure with a trim at the corner itself, still inside the 8 dB row.
+
 ### Cell current spread with mismatch
 
 The search trims the DAC's replica, not the cells. The PDK draws the Is of every npn13G2 with 10 % sigma whatever its size, so the four cell currents of one die spread around the trimmed value. In 40 trimmed mismatch samples of the trim bench (10 at each corner, extracted core with the trim logic, make check on a fresh clone of c011ded) the 160 cell currents lay between -15.95 % and +18.75 % of 3 mA, with a sigma of 6.0 to 6.8 % at each corner. In the same run the lowest gain of the 20 mismatch samples of the main row was 9.08 dB, at ss_hot.
@@ -161,6 +220,8 @@ The search trims the DAC's replica, not the cells. The PDK draws the Is of every
 ### Behavioural model
 
 The Verilog-A model takes gm, line loss and compression from block runs at the same corner. Its agreement with the transistors and its IIP3 are rows of the table above.
+
+The model's IIP3 is somewhat optimistic. At tt it gives MODEL_IIP3 dBm at -30 dBm a tone, where a two-tone test of the transistors gives 1.34 dBm at -30 dBm and 1.50 dBm at -20 dBm a tone, with third-order products rising by 2.95 dB a dB (`make two-tone`, runs/two_tone_tt.txt, commit 0f98810, extracted core). The stretch row on IIP3 is judged on the model.
 
 <!-- generated: model figures; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
 Figures from make check on a fresh clone of c011ded (2026-12-22), model at each corner, fed from block runs at that corner.
