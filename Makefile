@@ -85,19 +85,19 @@ endef
 
 # design trials of the bypass switch at ff_cold and at the crossing of slow devices and fast passives,
 # each a patch of tests/cases/bypass_trials applied to a copy of the project, beside the design as it is;
-# kept in runs/bypass_trials.txt
+# one record a trial in runs/bypass_trials/
 .PHONY: bypass-trials
 BYPASS_TRIALS := $(basename $(notdir $(wildcard tests/cases/bypass_trials/*.patch)))
 TRIAL_RUNS ?= build/trials
 TRIAL_CORNERS ?= ff_cold ss_fast_passives
 bypass-trials:
-	@mkdir -p runs $(TRIAL_RUNS); status=0; record=runs/bypass_trials.txt; \
+	@mkdir -p runs/bypass_trials $(TRIAL_RUNS); status=0; \
 	changes=$$(git status --short benches cells rtl leyra layout signoff tests/cases | tr '\n' ' '); \
-	echo "$$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD), uncommitted: $${changes:-none}" > $$record; \
+	heading="$$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD), uncommitted: $${changes:-none}"; \
 	for trial in design $(BYPASS_TRIALS); do \
-		copy=$(TRIAL_RUNS)/$$trial; rm -rf $$copy; mkdir -p $$copy; \
+		record=runs/bypass_trials/$$trial.txt; copy=$(TRIAL_RUNS)/$$trial; rm -rf $$copy; mkdir -p $$copy; \
 		git ls-files -z | xargs -0 cp --parents -t $$copy; \
-		{ echo; echo "trial $$trial"; \
+		{ echo "$$heading"; echo "trial $$trial"; \
 		  if [ $$trial != design ]; then patch -p1 -d $$copy < tests/cases/bypass_trials/$$trial.patch || echo "patch failed"; fi; \
 		  $(MAKE) --no-print-directory -C $$copy rtl layout > $$copy.build.log 2>&1 || echo "build failed"; \
 		  grep -E '^(xs1|xs2|xrs) ' $$copy/cells/bypass_switch.sp; \
@@ -107,8 +107,9 @@ bypass-trials:
 		    grep -E '^(s21_min_db|s11_max_db|s22_max_db|flatness_db) ' $(TRIAL_RUNS)/$$trial.$$corner/spec/switch_sp/$$corner/post.log; \
 		    grep -oE 'amp_(s21_min|s11_max|s22_max)_db=[-0-9.e]+' $$copy.$$corner.log; \
 		    echo "exit status $$result"; \
-		  done; } >> $$record; \
-	done; cat $$record; ! grep -qE '^(patch failed|build failed)|^exit status [1-9]' $$record
+		  done; } > $$record; \
+		cat $$record; ! grep -qE '^(patch failed|build failed)|^exit status [1-9]' $$record || status=1; \
+	done; exit $$status
 
 # the transistors' two-tone test at tt, beside the model's IIP3
 .PHONY: two-tone

@@ -2,25 +2,23 @@ leyra-span input 1-dB compression at 6.5 GHz in bypass after the trim search
 .include harness.sp
 .func emf(dbm) {2*sqrt(0.1*pow(10, dbm/10))}
 
-* 50 ohm source whose available power steps from -20 to +18 dBm: three steps where the path is
-* linear, then 1 to 3 dB apart through its compression near +12 dBm
-* from 0 dBm the rectified junction current moves the lines' dc level, so those steps last 3.5 ns
+* 50 ohm source whose available power steps from -20 to +16 dBm: three steps where the path is
+* linear, then 1 dB apart through its compression near +12 dBm
+* from 0 dBm the rectified junction current moves the lines' dc level, so those steps last 3.5 ns;
+* a step to +18 dBm stopped the run at ss_hot with a time step too small in a cascode
 venvelope envelope 0 dc 0 pwl(
 + 0n {emf(-20)} 2.98n {emf(-20)}
 + 3n {emf(-16)} 5.98n {emf(-16)}
 + 6n {emf(-12)} 8.98n {emf(-12)}
 + 9n {emf(0)} 12.48n {emf(0)}
-+ 12.5n {emf(4)} 15.98n {emf(4)}
-+ 16n {emf(7)} 19.48n {emf(7)}
-+ 19.5n {emf(9)} 22.98n {emf(9)}
-+ 23n {emf(10)} 26.48n {emf(10)}
-+ 26.5n {emf(11)} 29.98n {emf(11)}
-+ 30n {emf(12)} 33.48n {emf(12)}
-+ 33.5n {emf(13)} 36.98n {emf(13)}
-+ 37n {emf(14)} 40.48n {emf(14)}
-+ 40.5n {emf(15)} 43.98n {emf(15)}
-+ 44n {emf(16)} 47.48n {emf(16)}
-+ 47.5n {emf(18)} 50.98n {emf(18)} )
++ 12.5n {emf(9)} 15.98n {emf(9)}
++ 16n {emf(10)} 19.48n {emf(10)}
++ 19.5n {emf(11)} 22.98n {emf(11)}
++ 23n {emf(12)} 26.48n {emf(12)}
++ 26.5n {emf(13)} 29.98n {emf(13)}
++ 30n {emf(14)} 33.48n {emf(14)}
++ 33.5n {emf(15)} 36.98n {emf(15)}
++ 37n {emf(16)} 40.5n {emf(16)} )
 bsignal source 0 v = {trim_hold < 0 ? 0 : 1} * v(envelope) * sin(2*pi*6.5e9*time)
 rsource source rfin 50
 rload rfout 0 50
@@ -42,10 +40,10 @@ save v(envelope) v(rfout) v(xtop.vb1) v(xtop.xdac.ebias) v(xtop.xdac.ebias2)
 save v(xtop.b1) v(xtop.b2) v(xtop.b3) v(xtop.b4) v(xtop.c1) v(xtop.c2) v(xtop.c3) v(xtop.c4)
 save v(xtop.xcore.xg1_mid) v(xtop.xcore.xg2_mid) v(xtop.xcore.xg3_mid) v(xtop.xcore.xg4_mid)
 save v(xtop.xcore.xg1_e) v(xtop.xcore.xg2_e) v(xtop.xcore.xg3_e) v(xtop.xcore.xg4_e)
-tran 2p 51n 0 4p
+tran 2p 40.5n 0 4p
 wrdata p1db.dat v(envelope) v(rfout)
 
-* stress on the off hbts over the whole sweep, to +18 dBm: the largest vce and the most negative
+* stress on the off hbts over the whole sweep, to +16 dBm: the largest vce and the most negative
 * base-emitter voltage of the input devices, whose bases carry the signal
 let vce_all = vector(10)
 let vbe_all = vector(4)

@@ -279,7 +279,7 @@ covers each finding.
        (150 um and 20 ohm) was tried and was worse on every figure. Bypass S11 at ff_cold remains at -6.4 dB
        against -7 dB, out of reach with any series path while the base termination is 37 ohm.
      - Rows ``bypass_s22_max`` and ``bypass_s11_max`` at every corner (bypass_sp), ``s22_max`` (sp);
-       ``make bypass-trials`` (runs/bypass_trials.txt).
+       ``make bypass-trials`` (runs/bypass_trials/).
    * - B5
      - A DC block on the Pb5 side recharges through Rtb from the bias pair after each exit from bypass, and the
        cells come back within 1% only after 180 ns.

@@ -348,8 +348,14 @@ def gain_cell(canvas, devices, line_cap):
     link(canvas, cell, TOPMETAL1, base_pad, bypass.plate, cascode_route)
 
     # Cd under the upper rail
-    upper = max(c_pad.top + GAP, bypass.outline.top, RAIL + line_cap.height() + GAP + cd.outline.height())
+    # the base line capacitor stands level with the base stack, so their link is as wide as the smaller
+    line_bottom = max(RAIL, b_pad.center().y - line_cap.height() / 2)
+    upper = max(c_pad.top + GAP, bypass.outline.top, line_bottom + line_cap.height() + GAP + cd.outline.height())
     cd = canvas.put(cell, cd, right=column, top=upper)
+
+    # the bypass's bottom plate reaches the upper rail too, so no narrow gap of Metal5 is left below it
+    if bypass.bottom_plate.top < upper:
+        canvas.box(cell, METAL5, bypass.bottom_plate.left, bypass.bottom_plate.top - 0.1, bypass.bottom_plate.right, upper + 0.1)
     link(canvas, cell, TOPMETAL1, c_pad, cd.plate, cd_route)
 
     width = bypass.outline.right + GAP
@@ -357,7 +363,8 @@ def gain_cell(canvas, devices, line_cap):
     rail(canvas, cell, 0, width, upper)
     vcas = canvas.stack(cell, db.DBox(0, vcas_y - 0.5, width, vcas_y + 0.5), METAL3, METAL3)
     routes = {"base": base_route, "emitter": emitter_route, "collector": collector_route, "cd": cd_route, "cascode": cascode_route}
-    return cell, {"b": b_pad, "c": c_pad, "vcas": vcas, "width": width, "height": upper + RAIL, "routes": routes}
+    return cell, {"b": b_pad, "c": c_pad, "vcas": vcas, "width": width, "height": upper + RAIL, "routes": routes,
+                  "line_centre": b_pad.center().y}
 
 
 def draw(gain_netlist="cells/gain_cell.sp", core_netlist="cells/da_core.sp"):
@@ -395,7 +402,11 @@ def draw(gain_netlist="cells/gain_cell.sp", core_netlist="cells/da_core.sp"):
         x = k * pitch
         top.insert(db.DCellInstArray(gain.cell_index(), db.DTrans(x, 0)))
         b_pad, c_pad = (places[node].moved(db.DVector(x, 0)) for node in "bc")
-        cap = canvas.put(top, line_caps[k], left=x + widest.width() - line_caps[k].outline.width(), bottom=RAIL)
+        height = line_caps[k].outline.height()
+        cap = canvas.put(top, line_caps[k], left=x + widest.width() - line_caps[k].outline.width(),
+                         bottom=max(RAIL, places["line_centre"] - height / 2))
+        plate = cap.bottom_plate
+        canvas.box(top, METAL5, plate.left, RAIL - 0.1, plate.right, plate.bottom + 0.1)
         line_route = Route(f"line_cap{k + 1}")
         link(canvas, top, TOPMETAL1, cap.plate, b_pad, line_route)
         routes[f"line_cap{k + 1}"] = line_route

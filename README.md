@@ -67,7 +67,19 @@ The comparator is clocked only while a search runs, and RANGE_END tells a search
 
 ![da_core layout](doc/da_core_layout.png)
 
-da_core is drawn by layout/da_core.py from the PDK's PCells, with every size read from cells/gain_cell.sp and cells/da_core.sp. The four gain cells are translated copies of one cell at a pitch of 73.35 um, each with its base-line capacitor beside it, the terminations and their 10 pF bypasses below the cells and the DC blocks with the m-derived arms at the two ends. The core measures 413 by 90 um. The line inductors and the choke are not drawn, so every line node is a labelled port. Each line node carries 7.5 to 8 fF of extracted wiring, which leaves the section capacitance within 0.5 fF of the schematic's 212 fF. `make matching` checks that the four cells are identical in devices, sizes and placement relative to their line nodes.
+da_core is drawn by layout/da_core.py from the PDK's PCells, with every size read from cells/gain_cell.sp and cells/da_core.sp. The four gain cells are translated copies of one cell at a pitch of 80.975 um, each with its base-line capacitor beside it, the terminations and their 10 pF bypasses below the cells and the DC blocks with the m-derived arms at the two ends. The core measures 443 by 90 um. The line inductors and the choke are not drawn, so every line node is a labelled port. `make matching` checks that the four cells are identical in devices, sizes and placement relative to their line nodes.
+
+The extraction holds capacitance only, so every RF and emitter path is drawn short and as wide as its pads, with a full via array on every level from Metal1 to TopMetal1. Each input device's base strip sits on a 4 um Metal1 bar fed from a 7 um stack, each degeneration head carries a 2.3 um via pad under a 14.8 um Metal2 lead to the emitter, and both heads of each termination have 8 um stacks. The script prints each path's series resistance from its own straps and vias and the sheet and via resistances of the PDK's Magic extraction rules:
+
+| Path | Typical | High corner | Limit |
+|---|---|---|---|
+| base feed, line node to the input device's base | 0.56 ohm | 0.90 ohm | 1 ohm |
+| emitter to degeneration and rail | 0.09 ohm | 0.17 ohm | 0.5 ohm |
+| each termination, line end through the resistor's heads to its bypass | 0.40 ohm | 0.76 ohm | 1 ohm |
+| collector feed, cascode to line node | 0.41 ohm | 0.84 ohm | |
+| cascode base to its bypass | 0.72 ohm | 1.17 ohm | |
+
+tests/test_wiring.py holds the limits at both corners. With the high-corner resistances put into the extraction at ss_hot (`make wiring-record`, runs/wiring_ss_hot.txt, commit 38f2e47), S21 falls from 9.24 to 9.15 dB, the flatness rises from 1.12 to 1.15 dB, and S11 and S22 rise to -11.10 and -10.85 dB. The wider wiring holds 20.5 fF on each base line node and 11.9 fF on each collector node, so the base line capacitors are 143 fF and Cd 190 fF, which keeps each section at 212 fF.
 
 ## Corners and crossings
 
@@ -117,7 +129,7 @@ Two commands set the project up and check it:
 | `make wiring-record` | the sp bench at ss_hot with the wiring's resistance at the high corner put into the extraction, kept in runs/wiring_ss_hot.txt |
 | `make held-code` | a trim at 27 C and 2.5 V on each corner's process, the code held at the corner's temperature and supplies, kept in runs/held_code.txt |
 | `make two-tone` | the transistors' two-tone test at tt, beside the model's IIP3, kept in runs/two_tone_tt.txt |
-| `make bypass-trials` | design trials of the bypass switch at ff_cold (patches in tests/cases/bypass_trials), kept in runs/bypass_trials.txt |
+| `make bypass-trials` | design trials of the bypass switch at ff_cold and at the crossing of slow devices and fast passives (patches in tests/cases/bypass_trials), one record a trial in runs/bypass_trials/ |
 
 ## Layout of the project
 
