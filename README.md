@@ -67,7 +67,7 @@ The comparator is clocked only while a search runs, and RANGE_END tells a search
 
 ![da_core layout](doc/da_core_layout.png)
 
-da_core is drawn by layout/da_core.py from the PDK's PCells, with every size read from cells/gain_cell.sp and cells/da_core.sp. The four gain cells are translated copies of one cell at a pitch of 80.975 um, each with its base-line capacitor beside it, the terminations and their 10 pF bypasses below the cells and the DC blocks with the m-derived arms at the two ends. The core measures 443 by 90 um. The line inductors and the choke are not drawn, so every line node is a labelled port. `make matching` checks that the four cells are identical in devices, sizes and placement relative to their line nodes.
+da_core is drawn by layout/da_core.py from the PDK's PCells, with every size read from cells/gain_cell.sp and cells/da_core.sp. The four gain cells are translated copies of one cell at a pitch of 80.825 um, each with its base-line capacitor beside it, the terminations and their 10 pF bypasses below the cells and the DC blocks with the m-derived arms at the two ends. The core measures 443 by 90 um. The line inductors and the choke are not drawn, so every line node is a labelled port. `make matching` checks that the four cells are identical in devices, sizes and placement relative to their line nodes.
 
 The extraction holds capacitance only, so every RF and emitter path is drawn short and as wide as its pads, with a full via array on every level from Metal1 to TopMetal1. Each input device's base strip sits on a 4 um Metal1 bar fed from a 7 um stack, each degeneration head carries a 2.3 um via pad under a 14.8 um Metal2 lead to the emitter, and both heads of each termination have 8 um stacks. The script prints each path's series resistance from its own straps and vias and the sheet and via resistances of the PDK's Magic extraction rules:
 

@@ -264,7 +264,7 @@ The histogram shows the replica current error of the 100 mismatch samples of `ma
 
 ## Layout
 
-da_core is drawn from the PDK's PCells by layout/da_core.py and measures 413 by 90 um. The four gain cells are translated copies of one cell at a pitch of 73.35 um. The line inductors and the choke are not drawn, so every line node is a labelled port.
+da_core is drawn from the PDK's PCells by layout/da_core.py and measures 443 by 90 um. The four gain cells are translated copies of one cell at a pitch of 80.825 um. The line inductors and the choke are not drawn, so every line node is a labelled port. Every RF and emitter path is drawn wide with a full via array on every level, which keeps each base feed and termination access under 1 ohm and each emitter path under 0.5 ohm at the high corner of the PDK's extraction rules (the README has the figures).
 
 ![da_core layout](da_core_layout.png)
 

@@ -74,7 +74,7 @@ Each entry is a design failure met while building the circuit, with its cause an
 
 **A 1 pF DC block.** A smaller block, tried to flatten the bypass gain, cost 0.3 dB at 10.6 GHz (15 ohm of reactance). The block is 3 pF.
 
-**Bypass S11 at ff_cold.** Bypass S11 is -6.4 dB at ff_cold. With ideal resistors in place of the switch, a 15, 25 and 35 ohm path gives S11 of -6.15, -6.65 and -7.07 dB with S21 of -11.56, -12.91 and -14.07 dB, because the base termination is 37 ohm there and the switch path only lowers Pb5 further. Three trials of the switch, recorded by `make bypass-trials` (runs/bypass_trials/), confirm it: the plan's split (-6.32 dB, S21 -13.54 dB), an rsil series resistor that follows the terminations (-6.32 dB, S21 -12.75 dB) and a 21 ohm rppd (-6.90 dB, S21 -14.39 dB). The row stays pending as out of reach with its best figure.
+**Bypass S11 at ff_cold.** Bypass S11 is -6.4 dB at ff_cold. With ideal resistors in place of the switch, a 15, 25 and 35 ohm path gives S11 of -6.15, -6.65 and -7.07 dB with S21 of -11.56, -12.91 and -14.07 dB, because the base termination is 37 ohm there and the switch path only lowers Pb5 further. Three trials of the switch, recorded by `make bypass-trials` (runs/bypass_trials/), confirm it: the plan's split (-6.33 dB, S21 -13.54 dB), an rsil series resistor that follows the terminations (-6.32 dB, S21 -12.74 dB) and a 21 ohm rppd (-6.91 dB, S21 -14.39 dB). The row stays pending as out of reach with its best figure. At the crossing of slow devices with fast passives (-20 C, 1.08 V) bypass S21 falls to -13.73 dB as well, and a 5 ohm rppd or a 6 ohm rsil in place of the 8 ohm rppd lifts it only to -13.40 dB while bypass S22 at ff_cold falls to -6.92 dB, outside its row, so that crossing is listed rather than mended.
 
 **A bypass that never engages passes the rows.** With the cells left on, every bypass row of S-parameters passes except compression. The row bypass_s21_max (at most -8 dB) fails the plain amplifier and is met in bypass with about 2 dB of margin.
 
