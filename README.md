@@ -23,45 +23,58 @@ Cell Gk joins the base-line node bk and the collector-line node ck. The reverse 
 
 ## Results
 
-Every figure below comes from `make check` (`signoff run`, whole) on a fresh clone of commit c011ded on 2026-12-22, with HOME unset. It took 12 min 41 s on 8 cores and ended in SIGNOFF PASS for both configurations. The commits after it change only this file and the datasheet. The rows on the whole circuit simulate the drawn core from its capacitance-only extraction, with the trim search run by the real comparator, DAC and trim logic in the same ngspice session. The other blocks (cascode_divider, bias_dac, strongarm and the logic's output cells) are still schematics with estimated wire loads and junction areas on every MOS, so signoff prints these rows as met "on the schematic". The plot is drawn by `make plots` from its own tt runs of the sp and noise benches at commit 700ddc7. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures as minimum, typical and maximum, with the pins, the trim sequence and the maximum ratings.
+Every figure below comes from `.ci/run` (`make check`, which runs `signoff run` whole on both configurations) on a fresh clone of commit 3fc852a on 2026-12-22, with HOME unset. It took 20 min 52 s on 8 cores and ended in SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/leyra.toml, open only for the bypass row bypass_s11_max, which is pending as out of reach (see Open items). The commits after it change the order of the project's own rows in signoff/leyra.toml and the documents. The rows on the whole circuit simulate the drawn core from its capacitance-only extraction, with the trim search run by the real comparator, DAC and trim logic in the same ngspice session. The other blocks (cell_header, bypass_switch, level_shifter, cascode_divider, bias_dac, strongarm and the logic's output cells) are still schematics with estimated wire loads and junction areas on every MOS, so signoff prints these rows as met "on the schematic". The plot is drawn by `make plots` from its own tt runs of the sp and noise benches at commit 700ddc7, before the bypass mode. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures as minimum, typical and maximum, with the pins, the modes, the trim sequence and the maximum ratings.
 
 ![S-parameters and noise figure at tt](doc/sp_noise_tt.png)
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| S21, lowest in band (s21_min) | at least 8 dB | 11.27 | 9.25 | 10.64 | 12.26 | extracted core |
-| flatness, plus or minus | at most 1.5 dB | 0.41 | 1.12 | 0.45 | 0.92 | extracted core |
-| S11, highest in band | at most -7 dB | -16.5 | -11.1 | -16.6 | -12.3 | extracted core |
-| S22, highest in band | at most -7 dB | -16.3 | -10.9 | -16.4 | -12.1 | extracted core |
-| Rollett K, lowest 0.1 to 30 GHz | above 1 | 34.7 | 43.0 | 38.9 | 26.0 | extracted core |
-| abs(Delta), highest 0.1 to 30 GHz | below 1 | 0.917 | 0.902 | 0.908 | 0.932 | extracted core |
-| noise figure, highest in band | at most 5.5 dB | 4.30 | 4.75 | 4.13 | 3.95 | extracted core, .noise |
+| S21, lowest in band (s21_min) | at least 8 dB | 11.04 | 8.85 | 10.42 | 12.11 | extracted core |
+| flatness, plus or minus | at most 1.5 dB | 0.42 | 1.20 | 0.47 | 0.83 | extracted core |
+| S11, highest in band | at most -7 dB | -15.5 | -11.3 | -15.5 | -12.1 | extracted core |
+| S22, highest in band | at most -7 dB | -12.8 | -10.2 | -12.6 | -10.1 | extracted core |
+| Rollett K, lowest 0.1 to 30 GHz | above 1 | 30.7 | 37.7 | 33.9 | 22.9 | extracted core |
+| abs(Delta), highest 0.1 to 30 GHz | below 1 | 0.908 | 0.891 | 0.899 | 0.923 | extracted core |
+| noise figure, highest in band | at most 5.5 dB | 4.37 | 4.85 | 4.19 | 4.00 | extracted core, .noise |
 | input P1dB at 6.5 GHz | at least -18 dBm | -6.4 | -5.3 | -7.4 | -7.9 | extracted core |
-| peak Vce of any HBT at 2.625 V, -18 dBm | at most 1.5 V | 1.379 | 1.390 | 1.378 | 1.389 | extracted core |
-| trimmed replica error, worst of 10 mismatch samples | at most 5 % | 1.15 | 1.19 | 1.40 | 0.54 | extracted core with trim logic |
-| supply power after trim (tt only) | at most 45 mW | 33.6 | | | | extracted core |
-| whole circuit, gain at -30 dBm, main_tt (tt) | at least 8 dB | 11.91 | | | | extracted core with trim logic |
-| whole circuit, gain at -30 dBm, worst of 5 mismatch samples (main) | at least 8 dB | 11.53 | 9.08 | 10.93 | 13.56 | extracted core with trim logic |
-| core alone, S21 lowest in band (signoff/core.toml) | at least 8 dB | 11.26 | 9.27 | 10.63 | 12.26 | extracted core, ideal bias |
-| model against transistors, S21 error at 6.5 GHz (model_s21) | at most 0.5 dB | 0.038 | 0.029 | 0.035 | 0.043 | model, fed from block runs on the extracted core |
-| logic testbench, failed checks (logic_bench) | 0 | 0 | | | | RTL in Icarus |
+| peak Vce of any HBT at 2.625 V, -18 dBm | at most 1.5 V | 1.353 | 1.354 | 1.367 | 1.375 | extracted core |
+| trimmed replica error, worst of 10 mismatch samples | at most 5 % | 1.66 | 1.87 | 1.65 | 1.12 | extracted core with trim logic |
+| supply power after trim (tt only) | at most 45 mW | 33.5 | | | | extracted core |
+| whole circuit, gain at -30 dBm, main_tt (tt) | at least 8 dB | 11.64 | | | | extracted core with trim logic |
+| whole circuit, gain at -30 dBm, worst of 5 mismatch samples (main) | at least 8 dB | 11.48 | 9.14 | 10.94 | 13.45 | extracted core with trim logic |
+| core alone, S21 lowest in band (signoff/core.toml) | at least 8 dB | 11.27 | 9.25 | 10.66 | 12.23 | extracted core, ideal bias |
+| model against transistors, S21 error at 6.5 GHz (model_s21) | at most 0.5 dB | 0.042 | 0.035 | 0.039 | 0.045 | model, fed from block runs |
+| logic testbench, failed checks (logic_bench) | 0 | 0 of 73,352 | | | | RTL in Icarus |
 | outputs unknown after reset (logic_reset) | 0 | 0 | | | | RTL in Icarus |
 | violations after detailed routing (flow_violations) | 0 | 0 | | | | OpenROAD flow |
-| worst setup and hold slack, slow and fast corners with 5% derate | at least 0 ns | 48.67 and 0.108 | | | | OpenROAD flow |
-| S21 stretch | at least 10 dB | 11.27 | 9.25 (missed) | 10.64 | 12.26 | extracted core, printed only |
-| IIP3 stretch, two tones at 6.0 and 6.1 GHz | at least -10 dBm | 1.50 | 2.96 | 1.35 | -0.01 | model, printed only |
+| worst setup and hold slack, slow and fast corners with 5% derate | at least 0 ns | 48.61 and 0.107 | | | | OpenROAD flow |
+| bypass S21, lowest in band (bypass_s21_min) | at least -13 dB | -11.95 | -11.76 | -12.62 | -12.96 | extracted core |
+| bypass S21, highest in band (bypass_s21_max) | at most -8 dB | -10.28 | -10.34 | -10.84 | -10.47 | extracted core |
+| bypass flatness, plus or minus | at most 1.5 dB | 0.84 | 0.71 | 0.89 | 1.24 | extracted core |
+| bypass S11, highest in band | at most -7 dB | -7.9 | -10.1 | -8.5 | -6.4 (pending, out of reach) | extracted core |
+| bypass S22, highest in band | at most -7 dB | -8.4 | -8.0 | -8.4 | -7.2 | extracted core |
+| bypass Rollett K, lowest 0.1 to 30 GHz | above 1 | 2.79 | 2.48 | 2.89 | 3.10 | extracted core |
+| bypass input P1dB at 6.5 GHz | at least 0 dBm | 13.3 | 12.9 | 14.1 | 12.5 | extracted core |
+| peak Vce of any HBT through a mode change at 2.625 V (mode_vce_max) | at most 1.5 V | 1.380 | 1.353 | 1.430 | 1.430 | extracted core |
+| mode change, slower edge to within 1 dB of the settled gain (mode_time) | at most 100 ns | 53.0 | 63.6 | 67.0 | 46.6 | extracted core |
+| cell current after a bypass against before (mode_bias_return) | at most 1 % | 0.26 | 0.70 | 0.62 | 0.09 | extracted core |
+| supply power in bypass, both rails (bypass_power) | at most 0.5 mW | 0.012 uW | 0.013 uW | 0.002 uW | 0.050 uW | extracted core |
+| S21 stretch | at least 10 dB | 11.04 | 8.85 (missed) | 10.42 | 12.11 | extracted core, printed only |
+| IIP3 stretch, two tones at 6.0 and 6.1 GHz | at least -10 dBm | 1.61 | 3.10 | 1.43 | 0.07 | model, printed only |
+| mode change within 60 ns (goal) | at most 60 ns | 53.0 | 63.6 (missed) | 67.0 (missed) | 46.6 | extracted core, printed only |
+| gain step from amplify mode to bypass at 6.5 GHz (goal) | at least 20 dB | 22.7 | 21.0 | 22.8 | 24.7 | extracted core, printed only |
+| bypass S11 and S22 (goal) | at most -9 dB | -7.9 and -8.4 (missed) | -10.1 and -8.0 (S22 missed) | -8.5 and -8.4 (missed) | -6.4 and -7.2 (missed) | extracted core, printed only |
+| bypass input P1dB (goal) | at least 8 dBm | 13.3 | 12.9 | 14.1 | 12.5 | extracted core, printed only |
 
-The drawn core passes the PDK's DRC, matches its netlist in LVS (40 devices, 21 ports) and carries 346 fF of extracted wiring. The four planted faults are caught in the same run: the degeneration drawn three times too large fails s21_min, the cascode divider tapped two segments high fails vce_max, the comparator's decision taken with inverted sense fails logic_bench, and a line capacitor drawn at half size fails lvs of the core.
+The bypass rows are the project's own, in signoff/leyra.toml and not locked. Bypass S11 at ff_cold misses its limit because the base termination is 37 ohm there: any series path that keeps bypass S21 above -13 dB loads Pb5 further below that, which analysis with ideal resistors and three recorded trials of the switch show (runs/bypass_trials/). The row stays printed as unmet with its best figure.
 
-The model's S21 at 6.5 GHz is 11.96, 9.51, 11.34 and 13.97 dB at the four corners, from a mean cell transconductance of 43.8, 37.1, 42.8 and 51.0 mS at 6.5 GHz. Each parameter comes from a block run at the same corner: the cell's complex transconductance and its cubic at the trimmed current, and the node admittances, terminations and capacitors of the extracted core. The two-tone test runs at -30 and -20 dBm a tone, where the third-order products rise by 3.00 dB a dB.
+The drawn core passes the PDK's DRC and matches its netlist in LVS. The planted faults are caught in the same run: the degeneration drawn three times too large fails s21_min, the cascode divider tapped two segments high fails vce_max, a series device of the bypass switch fed from the shunt's control fails bypass_s21_min, the comparator's decision taken with inverted sense and a last-bit wait that ignores BYPASS each fail logic_bench, and a line capacitor drawn at half size fails lvs of the core.
 
-Before trim, the replica current at reset code 13 lies between -19.5% and +21.8% of target over the four corners with mismatch, and the search brings every sample within 1.4%. After trim the cells carry 3.01 mA at tt, 2.80 mA at ss_hot, 2.94 mA at ss_cold and 3.14 mA at ff_cold without mismatch (sp bench). With mismatch the four cell currents of one die spread, because the PDK draws the Is of every npn13G2 with 10% sigma whatever its size, and the trim sees only the DAC's replica. In the 40 trimmed samples of the trim bench the 160 cell currents lay between -15.95% and +18.75% of 3 mA, with a sigma of 6.0 to 6.8% at each corner, and the worst of 20 samples of the main row still gains 9.08 dB at ss_hot.
+The model's S21 at 6.5 GHz is 11.69, 9.34, 11.13 and 13.67 dB at the four corners, from a mean cell transconductance of 43.7, 37.0, 42.8 and 51.0 mS at 6.5 GHz. Each parameter comes from a block run at the same corner: the cell's complex transconductance and its cubic at the trimmed current, the node admittances, terminations and capacitors of the extracted core, and the open bypass switch (32 fF at Pb5 and 62 fF at RFOUT at tt). The transistors' own two-tone test at tt gives an IIP3 of 1.34 dBm at -30 dBm a tone (`make two-tone`, runs/two_tone_tt.txt), so the model's 1.61 dBm is 0.27 dB optimistic.
 
-The trimmed current follows VCC, because the DAC's unit reference is (VCC - Vsg)/R, so the trim must be rerun after a supply change. With the code held after a trim at 2.5 V, the cell currents move by -8.2% at 2.375 V and +8.5% at 2.625 V (replica -7.6% and +7.6%). A code trimmed at 2.375 V and held at 2.625 V leaves the cells 17.4% high at ss_hot, and one trimmed at 2.625 V and held at 2.375 V leaves them 15.6% low at ff_cold (sp bench, which prints these figures at every corner). The power figure holds both rails with the code held and the comparator clock stopped. The trim logic runs in Icarus, so its own VDDL current is not in the figure, while the kit buffers on its outputs are.
+After trim the cells carry 3.00 mA at tt, 2.79 mA at ss_hot, 2.94 mA at ss_cold and 3.13 mA at ff_cold without mismatch (model bench). With mismatch the four cell currents of one die spread, because the PDK draws the Is of every npn13G2 with 10% sigma whatever its size, and the trim sees only the DAC's replica. A trimmed code follows neither the supply nor the temperature: trimmed at 27 C and 2.5 V and held, the cells move by -9.6% at ss_hot (2.375 V, 85 C), -7.0% at ss_cold and +8.9% at ff_cold, and S21 at ss_hot falls to 8.62 dB (`make held-code`, runs/held_code.txt, commit 8df71bf).
 
-The comparator is clocked only while a search runs, and RANGE_END tells a search that ended at code 0 or 31. The highest RF input at which every HBT stays under 1.5 V at 2.625 V is -11.3 dBm, at ff_cold and 10.6 GHz (`make max-input`, runs/max_input.txt, commit 700ddc7). It lies below P1dB, and a cascode is the first device to reach the limit in 11 of the 12 cases.
-
-`make trim-stats` at commit 583f75a (runs/trim_100_tt.txt and runs/trim_100_tt_samples.txt) left every one of 100 samples at tt within 1.88% of target, with a mean of -0.14% and a sigma of 0.49%, against -0.24% and 0.40% at reset code 13. The max-input record and the plots were made at commit 700ddc7, before the logic's bridge outputs were given 200 ps edges, a change that touches only the search transient.
+The highest RF input at which every HBT stays under 1.5 V at 2.625 V in amplify mode is -11.3 dBm, at ff_cold and 10.6 GHz (`make max-input`, runs/max_input.txt, commit 664f692). In bypass the mode bench applies +5 dBm at every corner with every HBT under 1.5 V.
 
 ## Layout
 
@@ -83,17 +96,17 @@ tests/test_wiring.py holds the limits at both corners. With the high-corner resi
 
 ## Corners and crossings
 
-Besides the four locked corners, `make crossings` runs each block's shortest bench (sp, trim with 3 mismatch samples, vce, p1db, bias_dc and comparator) at five crossings of the specification's ranges, from signoff/crossings/crossings.toml, which `make check` does not read. Its records are kept in runs/crossings_BENCH.txt. The run of 2026-12-22 (extracted core, sources equal to commit bed5284) passed every bench at every crossing:
+Besides the four locked corners, `make crossings` runs each block's shortest bench (sp, trim with 3 mismatch samples, vce, p1db, bias_dc, comparator, bypass_sp and mode) at five crossings of the specification's ranges, from signoff/crossings/crossings.toml, which `make check` does not read. Its records are kept in runs/crossings_BENCH.txt. The run of 2026-12-22 (extracted core, commits 0f98810 and 8df71bf, before the line capacitors were moved level with the base stacks) gave:
 
-| Crossing | s21_min (dB) | S11 (dB) | ip1db (dBm) | vce_max (V) | trim error, worst of 3 (%) |
-|---|---|---|---|---|---|
-| ss_cold_high (ss, wcs, -20 C, 2.625 V) | 10.69 | -16.7 | -7.3 | 1.378 | 1.65 |
-| ss_hot_high (ss, wcs, 85 C, 2.625 V) | 9.36 | -11.1 | -5.3 | 1.390 | 0.95 |
-| ff_hot_low (ff, bcs, 85 C, 2.375 V) | 11.73 | -16.3 | -3.8 | 1.444 | 0.44 |
-| ss_fast_passives (ss, hbt wcs, res and cap bcs, -20 C, 2.375 V) | 11.09 | -13.2 | -8.2 | 1.399 | 1.39 |
-| ff_slow_passives (ff, hbt bcs, res and cap wcs, 85 C, 2.625 V) | 10.49 | -11.3 | -3.9 | 1.438 | 0.43 |
+| Crossing | s21_min (dB) | S11 (dB) | ip1db (dBm) | vce_max (V) | trim error, worst of 3 (%) | bypass S21 (dB) | bypass S11 (dB) | bypass S22 (dB) | mode_vce_max (V) | mode_time (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high (ss, wcs, -20 C, 2.625 V) | 10.49 | -15.5 | -7.3 | 1.367 | 0.74 | -11.92 | -8.0 | -8.0 | 1.430 | 67.9 |
+| ss_hot_high (ss, wcs, 85 C, 2.625 V) | 8.97 | -11.3 | -5.2 | 1.354 | 1.35 | -11.11 | -9.5 | -7.7 | 1.353 | 63.9 |
+| ff_hot_low (ff, bcs, 85 C, 2.375 V) | 11.49 | -15.3 | -4.0 | 1.418 | 0.62 | -12.22 | -7.7 | -9.0 | 1.418 | 47.6 |
+| ss_fast_passives (ss, hbt wcs, res and cap bcs, -20 C, 2.375 V) | 10.95 | -12.9 | -8.1 | 1.385 | 1.82 | -13.75 (missed) | -6.9 (missed) | -7.6 | 1.435 | 50.1 |
+| ff_slow_passives (ff, hbt bcs, res and cap wcs, 85 C, 2.625 V) | 10.12 | -11.5 | -4.1 | 1.411 | 0.65 | -11.07 | -9.2 | -7.7 | 1.410 | 57.0 |
 
-The tightest headroom is at 85 C with fast HBTs, where the input device reaches 1.444 V. No locked corner combines the two, so this crossing is covered only by the crossings run. The comparator decides plus and minus 1 mV correctly at every crossing.
+Every amplify-mode bench and the mode change pass at every crossing. Bypass S21 and S11 miss at ss_fast_passives, where the terminations are at their lowest while the switch devices are slow at 1.08 V. The case is listed in signoff/pending: a smaller series resistor lifts bypass S21 there only to -13.40 dB and takes bypass S22 at ff_cold outside its row (runs/bypass_trials/). The tightest amplify-mode headroom is at 85 C with fast HBTs (1.418 V at ff_hot_low), and the tightest through a mode change is at ss_fast_passives (1.435 V). The comparator decides plus and minus 1 mV correctly at every crossing.
 
 ## Tools
 

@@ -102,6 +102,27 @@ BYPASS must stay high for at least two CLK periods (200 ns). A shorter pulse can
 The figures are taken with BYPASS high from the operating point on, after the trim search, and the mode rows at VCC = 2.625 V. Bypass S11 at ff_cold stays above its -7 dB limit. There the base termination is 37 ohm, and any series path that keeps bypass S21 above -13 dB loads Pb5 further, so the row is listed as out of reach with its best figure (doc/design_notes.md has the trials).
 
 <!-- generated: bypass characteristics; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
+Figures from .ci/run on a fresh clone of 3fc852a (2026-12-22), over the corners tt, ss_hot, ss_cold, ff_cold.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| peak Vce of any HBT through a mode change, -18 dBm, +5 dBm in bypass | VCC = 2.625 V | 1.353 | 1.38 | 1.43 | V | at most 1.5 | extracted core |
+| time from a BYPASS edge to within 1 dB of the settled gain | VCC = 2.625 V | 46.64 | 52.95 | 66.95 | ns | at most 100 | extracted core |
+| cell current after a bypass against before | VCC = 2.625 V | 0.08992 | 0.2632 | 0.7035 | % | at most 1 | extracted core |
+| input 1 dB compression point in bypass at 6.5 GHz |  | 12.46 | 13.3 | 14.08 | dBm | at least 0 | extracted core |
+| S21 in bypass, lowest from 3.1 to 10.6 GHz |  | -12.96 | -11.95 | -11.76 | dB | at least -13 | extracted core |
+| S21 in bypass, highest from 3.1 to 10.6 GHz |  | -10.84 | -10.28 | -10.28 | dB | at most -8 | extracted core |
+| S21 flatness in bypass, plus or minus |  | 0.7131 | 0.838 | 1.244 | dB | at most 1.5 | extracted core |
+| S11 in bypass, highest from 3.1 to 10.6 GHz |  | -10.08 | -7.905 | -6.377 | dB | at most -7 | extracted core |
+| S22 in bypass, highest from 3.1 to 10.6 GHz |  | -8.438 | -8.409 | -7.181 | dB | at most -7 | extracted core |
+| Rollett K in bypass, lowest from 0.1 to 30 GHz |  | 2.481 | 2.787 | 3.098 |  | at least 1 | extracted core |
+| supply power in bypass, both rails |  | 0.002438 | 0.01199 | 0.04994 | uW | at most 500 | extracted core |
+| the same mode change time against its goal | VCC = 2.625 V | 46.64 | 52.95 | 66.95 | ns | at most 60 (stretch) | extracted core |
+| gain step from amplify mode to bypass at 6.5 GHz | VCC = 2.625 V | 20.99 | 22.69 | 24.68 | dB | at least 20 (stretch) | extracted core |
+| the same bypass S11 against its goal |  | -10.08 | -7.905 | -6.377 | dB | at most -9 (stretch) | extracted core |
+| the same bypass S22 against its goal |  | -8.438 | -8.409 | -7.181 | dB | at most -9 (stretch) | extracted core |
+| the same bypass compression point against its goal |  | 12.46 | 13.3 | 14.08 | dBm | at least 8 (stretch) | extracted core |
+| the same bypass power against its goal |  | 0.002438 | 0.01199 | 0.04994 | uW | at most 50 (stretch) | extracted core |
 <!-- end generated: bypass characteristics -->
 
 ## Absolute maximum ratings
@@ -119,16 +140,16 @@ Beyond these ratings an HBT can exceed 1.5 V of collector-emitter voltage, the s
 
 The maximum RF input is the highest available power from a 50 ohm source at which every HBT stays under 1.5 V of peak collector-emitter voltage at VCC = 2.625 V, after the trim search. It is measured by the max_input bench (signoff/ratings/ratings.toml) at each frequency and locked corner with a power staircase from -30 to 0 dBm, in steps of 1 dB from -14 dBm. Each step lasts long enough for the rectified current and the bias to settle and is read over its last periods, and the rating is interpolated where the largest peak Vce of any HBT reaches 1.5 V. At 6.5 GHz the rating lies below the input 1 dB compression point at every corner, so the amplifier must not be driven into compression.
 
-In bypass the cells carry no current and their collectors sit near VSS, so the collector-emitter voltage stays low: over the bypass compression sweep up to +18 dBm at 6.5 GHz the largest Vce of any HBT is 1.18 V at ff_cold (bypass_p1db bench, `bypass_vce_max_v`). The input devices' bases carry the signal, however, and at +18 dBm their base-emitter junctions are reverse-biased by up to 3.8 V (`bypass_vbe_min_v`). The PDK documents read here give no rating for that stress, so the bypass rating stays at +5 dBm, the highest input simulated through a mode change.
+In bypass the cells carry no current and their collectors sit near VSS, so the collector-emitter voltage stays low: over the bypass compression sweep up to +16 dBm at 6.5 GHz the largest Vce of any HBT is 1.17 V, at ss_cold (bypass_p1db bench, `bypass_vce_max_v`, .ci/run on a fresh clone of 3fc852a). The input devices' bases carry the signal, however, and at +16 dBm their base-emitter junctions are reverse-biased by up to 2.86 V at ff_cold (`bypass_vbe_min_v`). The PDK documents read here give no rating for that stress, so the bypass rating stays at +5 dBm, the highest input simulated through a mode change.
 
 <!-- generated: maximum rf input; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
-Figures from `make max-input`, runs of 2026-12-22 04:26 UTC to 2026-12-22 04:31 UTC (commit 700ddc7), extracted core, VCC = 2.625 V, rounded down to 0.1 dB. The device in parentheses is the first HBT to reach 1.5 V. The absolute maximum RF input is -11.3 dBm.
+Figures from `make max-input`, runs of 2026-12-22 21:13 UTC to 2026-12-22 21:34 UTC (commit 664f692), extracted core, VCC = 2.625 V, rounded down to 0.1 dB. The device in parentheses is the first HBT to reach 1.5 V. The absolute maximum RF input is -10.3 dBm.
 
 | Frequency | tt | ss_hot | ss_cold | ff_cold | Lowest |
 |---|---|---|---|---|---|
-| 3.1 GHz | -9.0 dBm (cascode1) | -9.1 dBm (cascode1) | -10.8 dBm (cascode1) | -9.0 dBm (cascode1) | -10.8 dBm |
-| 6.5 GHz | -7.4 dBm (cascode3) | -6.0 dBm (cascode1) | -9.1 dBm (cascode4) | -11.2 dBm (cascode4) | -11.2 dBm |
-| 10.6 GHz | -6.0 dBm (cascode4) | -5.3 dBm (input1) | -7.5 dBm (cascode4) | -11.3 dBm (cascode4) | -11.3 dBm |
+| 3.1 GHz | -8.7 dBm (cascode1) | -8.6 dBm (cascode1) | -10.3 dBm (cascode1) | -8.7 dBm (cascode1) | -10.3 dBm |
+| 6.5 GHz | -6.6 dBm (cascode3) | -3.9 dBm (cascode1) | -8.5 dBm (cascode4) | -10.3 dBm (cascode4) | -10.3 dBm |
+| 10.6 GHz | -5.4 dBm (cascode4) | -3.3 dBm (cascode2) | -6.4 dBm (cascode4) | -9.7 dBm (cascode4) | -9.7 dBm |
 <!-- end generated: maximum rf input -->
 
 ## Recommended operating conditions
@@ -150,26 +171,26 @@ The benches drive CLK, RST_N and TRIM_EN through 50 ohm with 100 ps edges, and I
 Conditions are the four locked corners unless a row says otherwise: tt (tt, 2.5 V, 1.2 V, 27 C), ss_hot (ss, wcs passives and HBTs, 2.375 V, 1.08 V, 85 C), ss_cold (the same at -20 C) and ff_cold (ff, bcs passives and HBTs, 2.625 V, 1.32 V, -20 C). Every figure is taken after the trim search. Typ is the figure at tt, and Min and Max span the corners and any mismatch samples. Source names what was simulated: "extracted core" is the capacitance-only extraction of da_core with the other analog blocks as schematics (junction areas and estimated wire loads on every MOS), "model" is the Verilog-A model, and the noise figure is an estimate from .noise.
 
 <!-- generated: electrical characteristics; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
-Figures from make check on a fresh clone of c011ded (2026-12-22), over the corners tt, ss_hot, ss_cold, ff_cold.
+Figures from .ci/run on a fresh clone of 3fc852a (2026-12-22), over the corners tt, ss_hot, ss_cold, ff_cold.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| S21, lowest from 3.1 to 10.6 GHz |  | 9.253 | 11.27 | 12.26 | dB | at least 8 | extracted core |
-| S21 flatness, plus or minus |  | 0.4092 | 0.4092 | 1.119 | dB | at most 1.5 | extracted core |
-| S11, highest from 3.1 to 10.6 GHz |  | -16.63 | -16.5 | -11.08 | dB | at most -7 | extracted core |
-| S22, highest from 3.1 to 10.6 GHz |  | -16.43 | -16.29 | -10.92 | dB | at most -7 | extracted core |
-| Rollett K, lowest from 0.1 to 30 GHz |  | 26 | 34.73 | 42.97 |  | at least 1 | extracted core |
-| abs(Delta), highest from 0.1 to 30 GHz |  | 0.9022 | 0.917 | 0.9325 |  | at most 1 | extracted core |
-| noise figure, highest from 3.1 to 10.6 GHz |  | 3.95 | 4.297 | 4.75 | dB | at most 5.5 | extracted core |
-| input 1 dB compression point at 6.5 GHz |  | -7.863 | -6.429 | -5.334 | dBm | at least -18 | extracted core |
-| peak Vce of any HBT, -18 dBm at 6.5 GHz | VCC = 2.625 V | 1.378 | 1.379 | 1.39 | V | at most 1.5 | extracted core |
-| trimmed replica current error, absolute | 10 mismatch samples a corner, typ is their mean at tt | 0.03074 | 0.4608 | 1.402 | % | at most 5 | extracted core |
-| supply power after trim, no signal | tt only | 33.58 | 33.58 | 33.58 | mW | at most 45 | extracted core |
-| gain of the whole circuit at -30 dBm, 6.5 GHz | tt only | 11.91 | 11.91 | 11.91 | dB | at least 8 | extracted core |
-| gain of the whole circuit at -30 dBm, 6.5 GHz, with mismatch | 5 mismatch samples a corner, typ is their mean at tt | 9.083 | 11.88 | 14.09 | dB | at least 8 | extracted core |
-| S21 of the Verilog-A model against the transistors, 6.5 GHz |  | 0.02871 | 0.038 | 0.04312 | dB | at most 0.5 | model |
-| S21, lowest from 3.1 to 10.6 GHz |  | 9.253 | 11.27 | 12.26 | dB | at least 10 (stretch) | extracted core |
-| IIP3 of the model, two tones at 6.0 and 6.1 GHz |  | -0.01041 | 1.501 | 2.958 | dBm | at least -10 (stretch) | model |
+| S21, lowest from 3.1 to 10.6 GHz |  | 8.854 | 11.04 | 12.11 | dB | at least 8 | extracted core |
+| S21 flatness, plus or minus |  | 0.4207 | 0.4207 | 1.196 | dB | at most 1.5 | extracted core |
+| S11, highest from 3.1 to 10.6 GHz |  | -15.53 | -15.51 | -11.27 | dB | at most -7 | extracted core |
+| S22, highest from 3.1 to 10.6 GHz |  | -12.77 | -12.77 | -10.12 | dB | at most -7 | extracted core |
+| Rollett K, lowest from 0.1 to 30 GHz |  | 22.86 | 30.69 | 37.72 |  | at least 1 | extracted core |
+| abs(Delta), highest from 0.1 to 30 GHz |  | 0.8914 | 0.9075 | 0.9228 |  | at most 1 | extracted core |
+| noise figure, highest from 3.1 to 10.6 GHz |  | 4.004 | 4.367 | 4.849 | dB | at most 5.5 | extracted core |
+| input 1 dB compression point at 6.5 GHz |  | -7.871 | -6.399 | -5.273 | dBm | at least -18 | extracted core |
+| peak Vce of any HBT, -18 dBm at 6.5 GHz | VCC = 2.625 V | 1.353 | 1.353 | 1.375 | V | at most 1.5 | extracted core |
+| trimmed replica current error, absolute | 10 mismatch samples a corner, typ is their mean at tt | 0.06454 | 0.4661 | 1.868 | % | at most 5 | extracted core |
+| supply power after trim, no signal | tt only | 33.52 | 33.52 | 33.52 | mW | at most 45 | extracted core |
+| gain of the whole circuit at -30 dBm, 6.5 GHz | tt only | 11.64 | 11.64 | 11.64 | dB | at least 8 | extracted core |
+| gain of the whole circuit at -30 dBm, 6.5 GHz, with mismatch | 5 mismatch samples a corner, typ is their mean at tt | 9.138 | 11.64 | 13.97 | dB | at least 8 | extracted core |
+| S21 of the Verilog-A model against the transistors, 6.5 GHz |  | 0.03476 | 0.04211 | 0.04458 | dB | at most 0.5 | model |
+| S21, lowest from 3.1 to 10.6 GHz |  | 8.854 | 11.04 | 12.11 | dB | at least 10 (stretch) | extracted core |
+| IIP3 of the model, two tones at 6.0 and 6.1 GHz |  | 0.07213 | 1.609 | 3.098 | dBm | at least -10 (stretch) | model |
 <!-- end generated: electrical characteristics -->
 
 ### Supply current with a signal
@@ -177,29 +198,29 @@ Figures from make check on a fresh clone of c011ded (2026-12-22), over the corne
 The supply current rises with the input power, because the cells rectify the signal. The figures come from the same runs as the maximum RF input, at VCC = 2.625 V.
 
 <!-- generated: supply current with a signal; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
-Figures from `make max-input`, runs of 2026-12-22 04:26 UTC to 2026-12-22 04:31 UTC (commit 700ddc7), extracted core, VCC = 2.625 V, each current averaged over the last periods of its input step.
+Figures from `make max-input`, runs of 2026-12-22 21:13 UTC to 2026-12-22 21:34 UTC (commit 664f692), extracted core, VCC = 2.625 V, each current averaged over the last periods of its input step.
 
 | Corner | Frequency | ICC -30 dBm, mA | ICC -18 dBm, mA | ICC -10 dBm, mA | ICC at the rating, mA | IDDL, nA |
 |---|---|---|---|---|---|---|
-| tt | 3.1 GHz | 13.51 | 13.85 | 15.81 | 16.41 | 2.77 to 2.77 |
-| tt | 6.5 GHz | 13.52 | 13.84 | 15.81 | 17.69 | 2.72 to 2.77 |
-| tt | 10.6 GHz | 13.52 | 13.83 | 15.67 | 18.77 | 2.73 to 2.78 |
-| ss_hot | 3.1 GHz | 12.93 | 13.22 | 14.81 | 15.27 | 2.22 to 2.22 |
-| ss_hot | 6.5 GHz | 12.93 | 13.16 | 14.47 | 16.74 | 2.18 to 2.22 |
-| ss_hot | 10.6 GHz | 12.94 | 13.16 | 14.44 | 17.20 | 2.22 to 2.24 |
-| ss_cold | 3.1 GHz | 13.36 | 13.63 | 15.23 | 14.94 | 0.26 to 0.26 |
-| ss_cold | 6.5 GHz | 13.37 | 13.63 | 15.22 | 15.68 | 0.23 to 0.26 |
-| ss_cold | 10.6 GHz | 13.38 | 13.62 | 15.09 | 16.50 | 0.24 to 0.26 |
-| ff_cold | 3.1 GHz | 14.05 | 14.41 | 16.72 | 17.48 | 7.25 to 7.25 |
-| ff_cold | 6.5 GHz | 14.06 | 14.52 | 17.41 | 16.64 | 7.23 to 7.25 |
-| ff_cold | 10.6 GHz | 14.07 | 14.50 | 17.23 | 16.44 | 7.25 to 7.25 |
+| tt | 3.1 GHz | 13.48 | 13.82 | 15.72 | 16.57 | 3.72 to 3.80 |
+| tt | 6.5 GHz | 13.49 | 13.81 | 15.72 | 18.24 | 3.39 to 3.80 |
+| tt | 10.6 GHz | 13.50 | 13.81 | 15.64 | 19.42 | 3.14 to 3.75 |
+| ss_hot | 3.1 GHz | 12.90 | 13.18 | 14.73 | 15.48 | 2.51 to 2.58 |
+| ss_hot | 6.5 GHz | 12.90 | 13.12 | 14.40 | 18.62 | 2.12 to 2.57 |
+| ss_hot | 10.6 GHz | 12.90 | 13.13 | 14.41 | 19.31 | 2.32 to 2.54 |
+| ss_cold | 3.1 GHz | 13.34 | 13.61 | 15.16 | 15.07 | 0.32 to 0.39 |
+| ss_cold | 6.5 GHz | 13.35 | 13.61 | 15.16 | 16.00 | 0.28 to 0.39 |
+| ss_cold | 10.6 GHz | 13.35 | 13.60 | 15.07 | 17.35 | 0.23 to 0.35 |
+| ff_cold | 3.1 GHz | 14.03 | 14.39 | 16.63 | 17.62 | 11.69 to 11.79 |
+| ff_cold | 6.5 GHz | 14.04 | 14.49 | 17.31 | 17.15 | 11.58 to 11.80 |
+| ff_cold | 10.6 GHz | 14.05 | 14.48 | 17.21 | 17.50 | 11.33 to 11.72 |
 <!-- end generated: supply current with a signal -->
 
 The trim logic is simulated in Icarus during the search and by tie cells once the code is held, so its own VDDL current is not part of IDDL, while the PDK's buffers on its outputs are.
 
 ### Supply sensitivity
 
-A held code does not follow the supply. With the code held after a trim at 2.5 V, the cell currents move by -8.2 % at 2.375 V and by +8.5 % at 2.625 V, and the replica current by -7.6 % and +7.6 %. A code trimmed at 2.375 V and held at 2.625 V leaves the cells 17.4 % high at ss_hot, and a code trimmed at 2.625 V and held at 2.375 V leaves them 15.6 % low at ff_cold. The figures come from the sp bench on the extracted core (held-code currents at both supply ends), the first pair at tt, in make check on a fresh clone of c011ded. The search must be rerun after any change of VCC.
+A held code does not follow the supply. With the code held after a trim at 2.5 V, the cell currents move by -8.2 % at 2.375 V and by +8.4 % at 2.625 V, and the replica current by -7.6 % and +7.6 %. A code trimmed at 2.375 V and held at 2.625 V leaves the cells 17.3 % high at ss_hot, and a code trimmed at 2.625 V and held at 2.375 V leaves them 15.6 % low at ff_cold. The figures come from the sp bench on the extracted core (held-code currents at both supply ends), the first pair at tt, in .ci/run on a fresh clone of 3fc852a. The search must be rerun after any change of VCC.
 
 ### Held code over temperature and supply
 
@@ -211,25 +232,25 @@ A production trim runs once, at room temperature and the nominal supply, and the
 | ss_cold (-20 C, 2.375 V) | 18 | -7.0 % | 10.18 dB |
 | ff_cold (-20 C, 2.625 V) | 8 | +8.9 % | 12.30 dB |
 
-Most of the change comes from the supply, through the unit reference's (VCC - Vsg)/R. At ss_hot the held code leaves S21 0.4 dB below the figure with a trim at the corner itself, still inside the 8 dB row.
+Most of the change comes from the supply, through the unit reference's (VCC - Vsg)/R. At ss_hot the held code leaves S21 0.23 dB below the figure with a trim at the corner itself (8.85 dB), still inside the 8 dB row.
 
 ### Cell current spread with mismatch
 
-The search trims the DAC's replica, not the cells. The PDK draws the Is of every npn13G2 with 10 % sigma whatever its size, so the four cell currents of one die spread around the trimmed value. In 40 trimmed mismatch samples of the trim bench (10 at each corner, extracted core with the trim logic, make check on a fresh clone of c011ded) the 160 cell currents lay between -15.95 % and +18.75 % of 3 mA, with a sigma of 6.0 to 6.8 % at each corner. In the same run the lowest gain of the 20 mismatch samples of the main row was 9.08 dB, at ss_hot.
+The search trims the DAC's replica, not the cells. The PDK draws the Is of every npn13G2 with 10 % sigma whatever its size, so the four cell currents of one die spread around the trimmed value. In 40 trimmed mismatch samples of the trim bench (10 at each corner, extracted core with the trim logic, .ci/run on a fresh clone of 3fc852a) the 160 cell currents lay between -20.8 % and +15.7 % of 3 mA, with a sigma of 5.9 to 6.4 % at each corner. In the same run the lowest gain of the 20 mismatch samples of the main row was 9.14 dB, at ss_hot.
 
 ### Behavioural model
 
 The Verilog-A model takes gm, line loss and compression from block runs at the same corner. Its agreement with the transistors and its IIP3 are rows of the table above.
 
-The model's IIP3 is somewhat optimistic. At tt it gives MODEL_IIP3 dBm at -30 dBm a tone, where a two-tone test of the transistors gives 1.34 dBm at -30 dBm and 1.50 dBm at -20 dBm a tone, with third-order products rising by 2.95 dB a dB (`make two-tone`, runs/two_tone_tt.txt, commit 0f98810, extracted core). The stretch row on IIP3 is judged on the model.
+The model's IIP3 is somewhat optimistic. At tt it gives 1.61 dBm at -30 dBm a tone (.ci/run on a fresh clone of 3fc852a), where a two-tone test of the transistors gives 1.34 dBm at -30 dBm and 1.50 dBm at -20 dBm a tone, with third-order products rising by 2.95 dB a dB (`make two-tone`, runs/two_tone_tt.txt, commit 0f98810, extracted core). The stretch row on IIP3 is judged on the model.
 
 <!-- generated: model figures; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
-Figures from make check on a fresh clone of c011ded (2026-12-22), model at each corner, fed from block runs at that corner.
+Figures from .ci/run on a fresh clone of 3fc852a (2026-12-22), model at each corner, fed from block runs at that corner.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Unit |
 |---|---|---|---|---|---|
-| S21 of the model at 6.5 GHz | 11.96 | 9.507 | 11.34 | 13.97 | dB |
-| cell transconductance at 6.5 GHz, mean of the four cells | 43.76 | 37.05 | 42.79 | 50.99 | mS |
+| S21 of the model at 6.5 GHz | 11.69 | 9.336 | 11.13 | 13.67 | dB |
+| cell transconductance at 6.5 GHz, mean of the four cells | 43.74 | 37.03 | 42.77 | 50.96 | mS |
 <!-- end generated: model figures -->
 
 ### Trim logic
@@ -237,15 +258,15 @@ Figures from make check on a fresh clone of c011ded (2026-12-22), model at each 
 The logic is verified by its own testbench and reset test in Icarus and by the PDK's stock OpenROAD flow.
 
 <!-- generated: logic verification; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
-Figures from make check on a fresh clone of c011ded (2026-12-22), over the corners tt, ss_hot, ss_cold, ff_cold.
+Figures from .ci/run on a fresh clone of 3fc852a (2026-12-22), over the corners tt, ss_hot, ss_cold, ff_cold.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | failed checks of the logic testbench | no process corner | 0 | 0 | 0 |  | at most 0 | RTL in Icarus |
 | outputs unknown after reset | no process corner | 0 | 0 | 0 |  | at most 0 | RTL in Icarus |
 | violations after detailed routing | worst of the slow and fast corners, 5% derate | 0 | 0 | 0 |  | at most 0 | OpenROAD flow |
-| worst setup slack | worst of the slow and fast corners, 5% derate | 48.67 | 48.67 | 48.67 | ns | at least 0 | OpenROAD flow |
-| worst hold slack | worst of the slow and fast corners, 5% derate | 0.1082 | 0.1082 | 0.1082 | ns | at least 0 | OpenROAD flow |
+| worst setup slack | worst of the slow and fast corners, 5% derate | 48.61 | 48.61 | 48.61 | ns | at least 0 | OpenROAD flow |
+| worst hold slack | worst of the slow and fast corners, 5% derate | 0.1072 | 0.1072 | 0.1072 | ns | at least 0 | OpenROAD flow |
 <!-- end generated: logic verification -->
 
 ## Typical performance
