@@ -23,7 +23,7 @@ Cell Gk joins the base-line node bk and the collector-line node ck. The reverse 
 
 ## Results
 
-Every figure below comes from `.ci/run` (`make check`, which runs `signoff run` whole on both configurations) on a fresh clone of commit 3fc852a on 2026-12-22, with HOME unset. It took 20 min 52 s on 8 cores and ended in SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/leyra.toml, open only for the bypass row bypass_s11_max, which is pending as out of reach (see Open items). The commits after it change the order of the project's own rows in signoff/leyra.toml and the documents. The rows on the whole circuit simulate the drawn core from its capacitance-only extraction, with the trim search run by the real comparator, DAC and trim logic in the same ngspice session. The other blocks (cell_header, bypass_switch, level_shifter, cascode_divider, bias_dac, strongarm and the logic's output cells) are still schematics with estimated wire loads and junction areas on every MOS, so signoff prints these rows as met "on the schematic". The plot is drawn by `make plots` from its own tt runs of the sp and noise benches at commit 700ddc7, before the bypass mode. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures as minimum, typical and maximum, with the pins, the modes, the trim sequence and the maximum ratings.
+Every figure below comes from `.ci/run` (`make check`, which runs `signoff run` whole on both configurations) on a fresh clone of commit 3fc852a on 2026-12-22, with HOME unset. It took 20 min 52 s on 8 cores and ended in SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/leyra.toml, open only for the bypass row bypass_s11_max, which is pending as out of reach (see Open items). The commits after it change the order of the project's own rows in signoff/leyra.toml and the documents. The rows on the whole circuit simulate the drawn core from its capacitance-only extraction, with the trim search run by the real comparator, DAC and trim logic in the same ngspice session. The other blocks (cell_header, bypass_switch, level_shifter, cascode_divider, bias_dac, strongarm and the logic's output cells) are still schematics with estimated wire loads and junction areas on every MOS, so signoff prints these rows as met "on the schematic". The plot is drawn by `make plots` from its own tt runs of the sp and noise benches at commit 3f24681, the circuit of the CI run. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures as minimum, typical and maximum, with the pins, the modes, the trim sequence and the maximum ratings.
 
 ![S-parameters and noise figure at tt](doc/sp_noise_tt.png)
 
@@ -168,4 +168,14 @@ BYPASS is low through the search in every bench. The bypass benches then set `by
 
 ## Open items
 
-signoff/pending lists every row that is not met. Every row and part of the specification is built. The stretch row s21_min_stretch is missed at ss_hot (9.25 dB against 10 dB) and gates nothing; no design attempt to reach it has been made, so it is not claimed out of reach.
+signoff/pending lists every row that is not met. Every row and part of the specification is built, and so is the bypass mode. What stays open:
+
+| Item | Figure | Status |
+|---|---|---|
+| bypass_s11_max | -6.38 dB at ff_cold against -7 dB | out of reach: analysis with ideal resistors and three recorded trials (runs/bypass_trials/); printed as unmet, and the only open item of `signoff run` |
+| bypass S21 and S11 at the crossing ss_fast_passives | -13.75 dB and -6.89 dB | listed: a smaller series resistor fixes neither and breaks bypass S22 at ff_cold |
+| s21_min_stretch | 8.85 dB at ss_hot against 10 dB | stretch row, no design attempt made |
+| mode_time_goal | 63.6 and 67.0 ns at ss_hot and ss_cold against 60 ns | goal, printed only |
+| bypass_s11_goal and bypass_s22_goal | -6.4 to -8.5 dB against -9 dB | goals, printed only |
+
+The other blocks (cell_header, bypass_switch, cascode_divider, bias_dac, strongarm) are not drawn yet, so their rows run on schematics with estimated wire loads.
