@@ -222,8 +222,9 @@ covers each finding.
        each emitter path at the high corner of those rules. The line capacitors were re-sized for the larger
        wiring (143 fF and 190 fF).
      - tests/test_wiring.py holds the base feeds and terminations under 1 ohm and the emitters under 0.5 ohm at
-       both corners of the rules; ``make wiring-record`` (runs/wiring_ss_hot.txt) put the high-corner
-       resistances into the extraction at ss_hot: S21 9.15 dB, flatness 1.15 dB, S11 -11.10 dB, S22 -10.85 dB.
+       both corners of the rules; ``make wiring-record`` (runs/wiring_ss_hot.txt, commit 0f7650a) put the
+       high-corner resistances into the extraction at ss_hot: S21 8.76 dB, flatness 1.23 dB, S11 -11.13 dB,
+       S22 -10.04 dB.
    * - L2
      - A fresh clone's .ci/run with an empty HOME failed in 12 s, because tests/test_plots.py needs matplotlib,
        which only ``make plots`` installed.

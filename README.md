@@ -92,7 +92,7 @@ The extraction holds capacitance only, so every RF and emitter path is drawn sho
 | collector feed, cascode to line node | 0.41 ohm | 0.84 ohm | |
 | cascode base to its bypass | 0.72 ohm | 1.17 ohm | |
 
-tests/test_wiring.py holds the limits at both corners. With the high-corner resistances put into the extraction at ss_hot (`make wiring-record`, runs/wiring_ss_hot.txt, commit 38f2e47), S21 falls from 9.24 to 9.15 dB, the flatness rises from 1.12 to 1.15 dB, and S11 and S22 rise to -11.10 and -10.85 dB. The wider wiring holds 20.5 fF on each base line node and 11.9 fF on each collector node, so the base line capacitors are 143 fF and Cd 190 fF, which keeps each section at 212 fF.
+tests/test_wiring.py holds the limits at both corners. With the high-corner resistances put into the extraction at ss_hot (`make wiring-record`, runs/wiring_ss_hot.txt, commit 0f7650a), S21 falls from 8.85 to 8.76 dB, the flatness rises from 1.20 to 1.23 dB, and S11 and S22 rise to -11.13 and -10.04 dB. The wider wiring holds 20.5 fF on each base line node and 11.9 fF on each collector node, so the base line capacitors are 143 fF and Cd 190 fF, which keeps each section at 212 fF.
 
 ## Corners and crossings
 

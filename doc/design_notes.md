@@ -32,7 +32,7 @@ Each entry is a design failure met while building the circuit, with its cause an
 
 **Match and stability after extraction.** On the extracted core S11 rose by about 1 dB and Rollett K fell from 163 to 35 at tt (26 at ff_cold), with abs(Delta) unchanged. The DC blocks' bottom plates put about 33 fF on rfin and rfout, the line ends pb0 and pc5 carry 7 to 11 fF more than the estimate, and the wiring couples c1 to pb0 by 0.6 fF and each bk to ck by 0.35 fF. Every row holds, so the layout was kept. The line nodes carry 7.5 to 8 fF of wiring against the estimate's 3 to 7 fF, so the section capacitance moved by under 0.5 fF and the line capacitors were not resized.
 
-**Wiring resistance that no bench saw.** The extraction holds capacitance only, and the first drawing reached each termination through two 2 um stacks with one TopVia1 each and 0.26 um Metal1 straps (about 12 ohm) and each input device's base through one TopVia1 and a 0.24 um strap (about 6.6 ohm). With those added to the extraction, the flatness at ss_hot reached 1.87 dB. Every RF and emitter path is now a short strap as wide as its pads with a full via array on every level: a 7 um stack and a 4 um Metal1 bar under each input device's base strip, a 2.3 um via pad on each degeneration head under a 14.8 um Metal2 lead, 8 um stacks at both heads of each termination, and wide TopMetal1 links to the capacitors. layout/da_core.py prints each path's series resistance from the PDK's Magic extraction rules, and tests/test_wiring.py holds the base feeds and terminations under 1 ohm and the emitters under 0.5 ohm at the high corner of those rules (0.90, 0.76 and 0.17 ohm). `make wiring-record` put those high-corner resistances into the extraction and ran the sp bench at ss_hot (runs/wiring_ss_hot.txt): S21 fell from 9.24 to 9.15 dB, the flatness rose from 1.12 to 1.15 dB, and S11 and S22 rose by 0.13 and 0.14 dB, to -11.10 and -10.85 dB.
+**Wiring resistance that no bench saw.** The extraction holds capacitance only, and the first drawing reached each termination through two 2 um stacks with one TopVia1 each and 0.26 um Metal1 straps (about 12 ohm) and each input device's base through one TopVia1 and a 0.24 um strap (about 6.6 ohm). With those added to the extraction, the flatness at ss_hot reached 1.87 dB. Every RF and emitter path is now a short strap as wide as its pads with a full via array on every level: a 7 um stack and a 4 um Metal1 bar under each input device's base strip, a 2.3 um via pad on each degeneration head under a 14.8 um Metal2 lead, 8 um stacks at both heads of each termination, and wide TopMetal1 links to the capacitors. layout/da_core.py prints each path's series resistance from the PDK's Magic extraction rules, and tests/test_wiring.py holds the base feeds and terminations under 1 ohm and the emitters under 0.5 ohm at the high corner of those rules (0.90, 0.76 and 0.17 ohm). `make wiring-record` put those high-corner resistances into the extraction and ran the sp bench at ss_hot (runs/wiring_ss_hot.txt, commit 0f7650a, with the bypass switch and header in the circuit): S21 fell from 8.85 to 8.76 dB, the flatness rose from 1.20 to 1.23 dB, and S11 and S22 rose by 0.14 and 0.12 dB, to -11.13 and -10.04 dB.
 
 **Line capacitors after the wider wiring.** The wider stacks and bars raised the drawn wiring on each base line node from 8 to 21 fF and on each collector node from 7.5 to 12.6 fF, which took S21 at ss_hot from 9.25 to 9.09 dB and S11 from -11.1 to -10.7 dB. The base line capacitors were reduced from 156 to 143 fF (9.71 um) and Cd from 195 to 190 fF (11.2 um), which holds each section at 212 fF and brought S21 back to 9.24 dB and S11 to -11.2 dB at ss_hot.
 
