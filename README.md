@@ -23,7 +23,7 @@ Cell Gk joins the base-line node bk and the collector-line node ck. The reverse 
 
 ## Results
 
-Every figure below comes from `.ci/run` (`make check`, which runs `signoff run` whole on both configurations) on a fresh clone of commit 3fc852a on 2026-12-22, with HOME unset. It took 20 min 52 s on 8 cores and ended in SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/leyra.toml, open only for the bypass row bypass_s11_max, which is pending as out of reach (see Open items). The commits after it change the order of the project's own rows in signoff/leyra.toml and the documents. The rows on the whole circuit simulate the drawn core from its capacitance-only extraction, with the trim search run by the real comparator, DAC and trim logic in the same ngspice session. The other blocks (cell_header, bypass_switch, level_shifter, cascode_divider, bias_dac, strongarm and the logic's output cells) are still schematics with estimated wire loads and junction areas on every MOS, so signoff prints these rows as met "on the schematic". The plot is drawn by `make plots` from its own tt runs of the sp and noise benches at commit 3f24681, the circuit of the CI run. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures as minimum, typical and maximum, with the pins, the modes, the trim sequence and the maximum ratings.
+Every figure below comes from `.ci/run` (`make check`, which runs `signoff run` whole on both configurations) on a fresh clone of commit 3fc852a on 2026-12-22, with HOME unset. It took 20 min 52 s on 8 cores and ended in SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/leyra.toml, open only for the bypass row bypass_s11_max, which is pending as out of reach (see Open items). The commits after it change the order of the project's own rows in signoff/leyra.toml, the records and the documents. `.ci/run` on a fresh clone of 11001f9, with HOME unset, gave the same figures and verdicts in 19 min 11 s. The rows on the whole circuit simulate the drawn core from its capacitance-only extraction, with the trim search run by the real comparator, DAC and trim logic in the same ngspice session. The other blocks (cell_header, bypass_switch, level_shifter, cascode_divider, bias_dac, strongarm and the logic's output cells) are still schematics with estimated wire loads and junction areas on every MOS, so signoff prints these rows as met "on the schematic". The plot is drawn by `make plots` from its own tt runs of the sp and noise benches at commit 3f24681, the circuit of the CI run. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures as minimum, typical and maximum, with the pins, the modes, the trim sequence and the maximum ratings.
 
 ![S-parameters and noise figure at tt](doc/sp_noise_tt.png)
 
