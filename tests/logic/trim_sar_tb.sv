@@ -231,6 +231,20 @@ module trim_sar_tb;
     search(name, expected_code());
   endtask
 
+  // a search started, and trim_en raised again after its first edges
+  task automatic restart_search(input int first_edges);
+    @(posedge clk);
+    #30;
+    search_window = 1'b1;
+    trim_en = 1'b1;
+    repeat (first_edges) @(posedge clk);
+    #30;
+    trim_en = 1'b0;
+    repeat (2) @(posedge clk);
+    #30;
+    trim_en = 1'b1;
+  endtask
+
   task automatic reset_pulse();
     @(negedge clk);
     rst_n = 1'b0;
@@ -430,16 +444,7 @@ module trim_sar_tb;
     watch_samples = 1'b0;
     set_target(2100.0, 0.0);
     expected = expected_code();
-    @(posedge clk);
-    #30;
-    search_window = 1'b1;
-    trim_en = 1'b1;
-    repeat (8) @(posedge clk);
-    #30;
-    trim_en = 1'b0;
-    repeat (2) @(posedge clk);
-    #30;
-    trim_en = 1'b1;
+    restart_search(8);
     edges = 0;
     while (edges < 2 * SEARCH_EDGES) begin
       @(posedge clk);
@@ -581,16 +586,7 @@ module trim_sar_tb;
     range_end_held = range_end;
     set_target(2150.0, 0.0);
     watch_samples = 1'b0;
-    @(posedge clk);
-    #30;
-    search_window = 1'b1;
-    trim_en = 1'b1;
-    repeat (6) @(posedge clk);
-    #30;
-    trim_en = 1'b0;
-    repeat (2) @(posedge clk);
-    #30;
-    trim_en = 1'b1;
+    restart_search(6);
     repeat (8) @(posedge clk);
     #30;
     bypass = 1'b1;
