@@ -19,8 +19,6 @@ TONE_HZ = 6.5e9
 SETTLE_PERIODS = 6
 READ_PERIODS = 12
 SYSTEM_PERIODS = 16
-TWO_TONE_HZ = (6.0e9, 6.1e9)
-PRODUCTS_HZ = (5.9e9, 6.2e9)
 TWO_TONE_WINDOW = (5e-9, 15e-9)
 TWO_TONE_DBM = (-30.0, -20.0)
 SETTLED_WINDOW_S = 20e-9
@@ -96,10 +94,9 @@ def two_tone(folder):
     found, products = {}, []
     for level in TWO_TONE_DBM:
         time, (output,) = wrdata(folder / f"two_tone_m{abs(level):g}.dat", 1)
-        amplitudes = model_fit.tones(time, output, [*TWO_TONE_HZ, *PRODUCTS_HZ], *TWO_TONE_WINDOW)
-        low, high, low_product, high_product = (model_fit.dbm(abs(value)) for value in amplitudes)
-        found[f"iip3_m{abs(level):g}_dbm"] = model_fit.two_tone(level, low, high, low_product, high_product)
-        products.append((low_product, high_product))
+        powers = model_fit.two_tone_powers(time, output, *TWO_TONE_WINDOW)
+        found[f"iip3_m{abs(level):g}_dbm"] = model_fit.two_tone(level, *powers["fundamental"], *powers["products"])
+        products.append(powers["products"])
     slopes = [model_fit.slope(*TWO_TONE_DBM, products[0][side], products[1][side]) for side in (0, 1)]
     found["im3_slope"] = max(slopes, key=lambda value: abs(value - 3))
     return found

@@ -33,8 +33,6 @@ LINES = "da_lines"
 SWITCH = "bypass_switch"
 SWITCH_COUPLING = 0.01
 TONE_HZ = 6.5e9
-TWO_TONE_HZ = (6.0e9, 6.1e9)
-PRODUCTS_HZ = (5.9e9, 6.2e9)
 LEVELS_DBM = (-30.0, -20.0)
 TRANSISTOR_LEVEL_DBM = LEVELS_DBM[1]
 TWO_TONE_WINDOW_S = 10e-9
@@ -199,7 +197,7 @@ def transistors(bench, core, internal):
 
     # the second tone sits in series with the input port, where it is a short for the s-parameters
     emf = f"{{trim_hold < 0 ? 0 : {tone_emf(TRANSISTOR_LEVEL_DBM):.10g}}}"
-    text += f"vrfin rfin tone2 dc 0 ac 1 portnum 1 z0 50 sin(0 {emf} {TWO_TONE_HZ[0]:g})\nvtone2 tone2 0 dc 0 sin(0 {emf} {TWO_TONE_HZ[1]:g})\n"
+    text += f"vrfin rfin tone2 dc 0 ac 1 portnum 1 z0 50 sin(0 {emf} {model_fit.TWO_TONE_HZ[0]:g})\nvtone2 tone2 0 dc 0 sin(0 {emf} {model_fit.TWO_TONE_HZ[1]:g})\n"
     text += "vrfout rfout 0 dc 0 ac 0 portnum 2 z0 50\n"
     text += "\n".join(search) + "\n.control\n"
     text += f"sp lin 1 {TONE_HZ:g} {TONE_HZ:g}\nwrdata transistors_sp.dat S_1_1 S_2_1 S_1_2 S_2_2\n"
@@ -210,7 +208,7 @@ def transistors(bench, core, internal):
     text += bench.corner_params() + ".end\n"
     log = bench.run("transistors", text)
     time, (output,) = wrdata(bench.folder / "transistors_two_tone.dat", 1)
-    tones = two_tone_powers(time, output, settle, settle + window)
+    tones = model_fit.two_tone_powers(time, output, settle, settle + window)
     found = printed(log, ["trim_code", "cell1_ic_ma", "cell2_ic_ma", "cell3_ic_ma", "cell4_ic_ma"])
     bias = printed(log, [f"bias_{node}" for node in nets])
     _, s21, _, _ = one_point(bench.folder / "transistors_sp.dat", 4)
@@ -470,25 +468,19 @@ def model_two_tone(bench, values, level_dbm):
     """Output tones of a two-tone test, each tone of level_dbm available from 50 ohm."""
     emf = tone_emf(level_dbm)
     settle, window = MODEL_SETTLE_S, TWO_TONE_WINDOW_S
-    body = f"vtone1 source between dc 0 sin(0 {emf:.10g} {TWO_TONE_HZ[0]:g})\n"
-    body += f"vtone2 between 0 dc 0 sin(0 {emf:.10g} {TWO_TONE_HZ[1]:g})\n"
+    body = f"vtone1 source between dc 0 sin(0 {emf:.10g} {model_fit.TWO_TONE_HZ[0]:g})\n"
+    body += f"vtone2 between 0 dc 0 sin(0 {emf:.10g} {model_fit.TWO_TONE_HZ[1]:g})\n"
     body += "rsource source rfin 50\nrload rfout 0 50\n.option reltol=1e-7 abstol=1e-15 vntol=1e-10\n"
     name = f"model_two_tone_{abs(level_dbm):g}dbm"
     body += f".control\nsave v(rfout)\ntran 1p {settle + window:.6g} 0 1p\nwrdata {name}.dat v(rfout)\n.endc\n"
     bench.run(name, model_deck(values, f"two tones of {level_dbm:g} dBm", body))
     time, (output,) = wrdata(bench.folder / f"{name}.dat", 1)
-    return two_tone_powers(time, output, settle, settle + window)
+    return model_fit.two_tone_powers(time, output, settle, settle + window)
 
 
 def tone_emf(level_dbm):
     """Peak EMF of a 50 ohm source that makes this power available."""
     return 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (level_dbm / 10))
-
-
-def two_tone_powers(time, output, start, stop):
-    amplitudes = model_fit.tones(time, output, [*TWO_TONE_HZ, *PRODUCTS_HZ], start, stop)
-    low, high, low_product, high_product = (model_fit.dbm(abs(value)) for value in amplitudes)
-    return {"fundamental": (low, high), "products": (low_product, high_product)}
 
 
 def run(bench):

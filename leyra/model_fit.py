@@ -4,6 +4,9 @@ import numpy as np
 
 from .readers import MeasurementError
 
+TWO_TONE_HZ = (6.0e9, 6.1e9)
+PRODUCTS_HZ = (5.9e9, 6.2e9)
+
 
 def lag(transconductance, frequency):
     """(gm0, tau) of gm0/(1 + j w tau) that equals the complex transconductance at this frequency."""
@@ -125,6 +128,13 @@ def dbm(peak_volts, ohms=50.0):
 def iip3_dbm(input_dbm, fundamental_dbm, product_dbm):
     """Input intercept from one tone's output and its neighbouring third-order product."""
     return float(input_dbm + (fundamental_dbm - product_dbm) / 2)
+
+
+def two_tone_powers(time, output, start, stop):
+    """Output powers in dBm of the two tones and of their third-order products over [start, stop]."""
+    amplitudes = tones(time, output, [*TWO_TONE_HZ, *PRODUCTS_HZ], start, stop)
+    low, high, low_product, high_product = (dbm(abs(value)) for value in amplitudes)
+    return {"fundamental": (low, high), "products": (low_product, high_product)}
 
 
 def two_tone(input_dbm, low_dbm, high_dbm, low_product_dbm, high_product_dbm):

@@ -1,71 +1,0 @@
-leyra-span bypass switch compression at 6.5 GHz on the drawn core between lumped lines
-
-.include ../cells/line_inductors.sp
-.include ../cells/da_lines.sp
-.include ../cells/gain_cell.sp
-.include ../cells/da_core.sp
-.include ../cells/bypass_switch.sp
-.func emf(dbm) {2*sqrt(0.1*pow(10, dbm/10))}
-
-* cell supply, lines and choke, held at vss in bypass as the header holds them
-vcell vcell 0 0
-vddl vddl 0 {vddl}
-xlines pb0 b1 b2 b3 b4 pb5 ab0 ab5 pc0 c1 c2 c3 c4 pc5 ac0 ac5 vcell 0 da_lines
-
-* cascode bias stand-in at vss
-vcas vcas_src 0 0
-rcas vcas_src vcas 800
-xcvcas vcas 0 cap_cmim w=45u l=45u  $ 3 pF, as the divider's own
-
-* mirror stand-in with its reference cut, and the vb1 pull-down
-* the pull-down sinks the lines' rectified junction current, about 0.5 mA at +12 dBm
-cbias vcell vb1 1p
-xqbias vb1 vb1 ebias 0 npn13G2 Nx=2
-xrebias ebias 0 0 rppd w=5.5u l=0.5u b=0
-vhold hold 0 dc 0
-rhold hold vb1 10
-
-* switch closed from vddl through 50 ohm
-vthrough throughsource 0 dc {vddl}
-rthrough throughsource through 50
-
-* 50 ohm source whose available power steps from -20 to +18 dBm, 3 dB apart where the path is
-* linear, then 1 to 2 dB apart past its compression near +12 dBm
-* from 0 dBm the rectified junction current moves the lines' dc level, so those steps last 3.5 ns
-venvelope envelope 0 dc 0 pwl(
-+ 0n {emf(-20)} 2.98n {emf(-20)}
-+ 3n {emf(-17)} 5.98n {emf(-17)}
-+ 6n {emf(-14)} 8.98n {emf(-14)}
-+ 9n {emf(-11)} 11.98n {emf(-11)}
-+ 12n {emf(-8)} 14.98n {emf(-8)}
-+ 15n {emf(-5)} 17.98n {emf(-5)}
-+ 18n {emf(-2)} 20.98n {emf(-2)}
-+ 21n {emf(0)} 24.48n {emf(0)}
-+ 24.5n {emf(2)} 27.98n {emf(2)}
-+ 28n {emf(4)} 31.48n {emf(4)}
-+ 31.5n {emf(5)} 34.98n {emf(5)}
-+ 35n {emf(6)} 38.48n {emf(6)}
-+ 38.5n {emf(7)} 41.98n {emf(7)}
-+ 42n {emf(8)} 45.48n {emf(8)}
-+ 45.5n {emf(9)} 48.98n {emf(9)}
-+ 49n {emf(10)} 52.48n {emf(10)}
-+ 52.5n {emf(11)} 55.98n {emf(11)}
-+ 56n {emf(12)} 59.48n {emf(12)}
-+ 59.5n {emf(13)} 62.98n {emf(13)}
-+ 63n {emf(14)} 66.48n {emf(14)}
-+ 66.5n {emf(16)} 69.98n {emf(16)}
-+ 70n {emf(18)} 73.48n {emf(18)} )
-bsignal source 0 v = v(envelope) * sin(2*pi*6.5e9*time)
-rsource source rfin 50
-rload rfout 0 50
-
-xcore rfin rfout pb0 b1 b2 b3 b4 pb5 ab0 ab5 pc0 c1 c2 c3 c4 pc5 ac0 ac5 vcas vb1 0 da_core
-xswitch pb5 rfout through vddl 0 bypass_switch
-
-.control
-save v(envelope) v(rfout)
-tran 2p 73.5n 0 4p
-wrdata p1db.dat v(envelope) v(rfout)
-.endc
-
-.end

@@ -153,7 +153,7 @@ Two commands set the project up and check it:
 | rtl/ | trim_sar.sv and its wrapper for d_cosim |
 | model/ | leyra_da.va, the Verilog-A model of the amplifier |
 | flow/ | the OpenROAD flow's configuration and SDC for trim_sar, and run.sh, which runs the flow and times the routed block |
-| benches/ | the ngspice decks, one a bench: harness.sp holds the supplies, clock, reset, BYPASS and reference current of the macro, trim_search.sp the search transient that every bench but core_sp, bias_dc, comparator, switch_sp and switch_p1db runs, and trim_first.sp that search followed by the hold of its code. core_sp simulates the extracted core alone for signoff/core.toml. bias_dc, comparator, switch_sp and switch_p1db are block benches for design work and the crossings, run with `signoff sim`, and no row uses them. held_code, two_tone and max_input are record benches of signoff/ratings/ratings.toml. |
+| benches/ | the ngspice decks, one a bench: harness.sp holds the supplies, clock, reset, BYPASS and reference current of the macro, trim_search.sp the search transient that every bench but core_sp, bias_dc, comparator and switch_sp runs, and trim_first.sp that search followed by the hold of its code. core_sp simulates the extracted core alone for signoff/core.toml. bias_dc, comparator and switch_sp are block benches for design work and the crossings, run with `signoff sim`, and no row uses them. held_code, two_tone and max_input are record benches of signoff/ratings/ratings.toml. |
 | leyra/ | measurement code for the figures that a deck cannot print: band figures, Rollett K and abs(Delta), noise figure, P1dB, two-tone IIP3, mode-change settling and gain from transient records, the maximum RF input, the matching check and the wiring resistance of the drawn core; the command benches model (block runs, the model and the transistors), logic and flow; the netlist reader of the model bench and the layout script; the plots and the datasheet's generator |
 | signoff/ | leyra.toml (the whole circuit, the model and the logic, kind models), core.toml (the drawn core alone, kind analog), their locked limits, crossings/crossings.toml and ratings/ratings.toml for the record runs, and pending, the list of open items |
 | tests/ | pytest tests of the measurement code, the model's fits, the datasheet generator, the matching check and the wiring resistance; logic/, trim_sar's SystemVerilog testbench and reset test; cases/, inputs written for the tests and the design trials of the bypass switch; faults/, the planted faults that signoff applies to copies |
