@@ -36,6 +36,10 @@ Each entry is a design failure met while building the circuit, with its cause an
 
 **Line capacitors after the wider wiring.** The wider stacks and bars raised the drawn wiring on each base line node from 8 to 21 fF and on each collector node from 7.5 to 12.6 fF, which took S21 at ss_hot from 9.25 to 9.09 dB and S11 from -11.1 to -10.7 dB. The base line capacitors were reduced from 156 to 143 fF (9.71 um) and Cd from 195 to 190 fF (11.2 um), which holds each section at 212 fF and brought S21 back to 9.24 dB and S11 to -11.2 dB at ss_hot.
 
+**Half-size line capacitor stopped the build.** With the wider base stacks, each base line capacitor still stood on the lower rail, and the planted half-size capacitor's plate then overlapped its base stack by only 0.075 um, so the layout script refused the link and the fault's build failed, which signoff counts as no catch. Each line capacitor now stands level with its base stack, with a Metal5 strap from its bottom plate to the rail, so the link is as wide as the smaller of the two in every case.
+
+**Metal5 notch under the cascode bypass.** Raising the upper rail for the moved line capacitors left a gap of a few tens of nanometres between the cascode bypass's bottom plate and the rail (M5.b and M5.f). The bottom plate is now joined to the upper rail by Metal5.
+
 ## Comparator and trim logic
 
 **Decision favoured the last one.** The SR latch's NAND inputs loaded the latch nodes with a capacitance that depends on the latch state, so the comparator favoured its previous decision and decided +1 mV wrongly at tt. Two equal inverters now stand on each side between the latch nodes and the NAND latch.
@@ -77,6 +81,8 @@ Each entry is a design failure met while building the circuit, with its cause an
 **Bypass S11 at ff_cold.** Bypass S11 is -6.4 dB at ff_cold. With ideal resistors in place of the switch, a 15, 25 and 35 ohm path gives S11 of -6.15, -6.65 and -7.07 dB with S21 of -11.56, -12.91 and -14.07 dB, because the base termination is 37 ohm there and the switch path only lowers Pb5 further. Three trials of the switch, recorded by `make bypass-trials` (runs/bypass_trials/), confirm it: the plan's split (-6.33 dB, S21 -13.54 dB), an rsil series resistor that follows the terminations (-6.32 dB, S21 -12.74 dB) and a 21 ohm rppd (-6.91 dB, S21 -14.39 dB). The row stays pending as out of reach with its best figure. At the crossing of slow devices with fast passives (-20 C, 1.08 V) bypass S21 falls to -13.73 dB as well, and a 5 ohm rppd or a 6 ohm rsil in place of the 8 ohm rppd lifts it only to -13.40 dB while bypass S22 at ff_cold falls to -6.92 dB, outside its row, so that crossing is listed rather than mended.
 
 **A bypass that never engages passes the rows.** With the cells left on, every bypass row of S-parameters passes except compression. The row bypass_s21_max (at most -8 dB) fails the plain amplifier and is met in bypass with about 2 dB of margin.
+
+**Compression sweep stopped at +18 dBm.** With the relaxed tolerance after the search, the bypass compression sweep stopped at ss_hot in its +18 dBm step with a time step too small in a cascode, whose junctions conduct hard there. The sweep ends at +16 dBm, 3 to 4 dB past compression at every corner.
 
 ## Cell header and mode sequence
 
@@ -121,3 +127,11 @@ Each entry is a design failure met while building the circuit, with its cause an
 **Tool notes inside printed figures.** ngspice's notes on stderr landed in the middle of a printed voltage (`bias_c3 = 2.3309Note: ...`), so a model run at ss_hot failed to parse. The model bench writes stderr to a file of its own and scans both files for errors.
 
 **Inline comments in a deck reader.** A reader that strips ngspice's inline comments must cut only at `$` followed by white space. Cutting at a bare `$` removed `$&trim_code` from `alterparam`, and the held code came out empty.
+
+**Held code refused on the sp bench.** Once the harness chose its supplies with `.if (trim_hold < 0)`, no line of the sp deck used `{trim_hold}`, and signoff refused `--at trim_hold=...` for it. The held-code record has a bench of its own (benches/held_code.sp), which trims at 27 C and 2.5 V and then moves the temperature and supplies through `.csparam` values.
+
+**Out-of-reach records.** The first out_of_reach entries of bypass_s11_max were sentences, and signoff looked each up as a file. Each trial now writes its own record in runs/bypass_trials/.
+
+**Records made side by side.** Two record targets started together rebuilt build/gds/da_core.gds while a run of the other was reading it, which ended in an unexpected end of file. Records that run beside other work are made from a clone of the project.
+
+**CI past 20 minutes.** With the bypass benches the whole CI took 21 min 23 s, because the mode and bypass compression transients, about 3.5 minutes each, were the last runs to start. Shorter transients (the mode change from 290 to 245 ns, the compression sweep from 22 to 12 steps) and the project's rows ordered longest bench first brought it to 19 min 11 s.
