@@ -288,3 +288,8 @@ covers each finding.
      - The DC block is on the RFOUT side, the T's channels sit at Pb5's level, and the open output arm is
        biased from the T's grounded middle.
      - Row ``mode_bias_return``, read 100 to 110 ns after BYPASS falls.
+   * - U1
+     - A fast VCC rise with BYPASS low, or a strong input at a BYPASS edge, takes an HBT past 1.5 V.
+     - serious
+     - The datasheet states the power-up order and the bypass rating's window.
+     - No bench reads Vce there.

@@ -74,7 +74,7 @@ The model's S21 at 6.5 GHz is 11.69, 9.34, 11.13 and 13.67 dB at the four corner
 
 After trim the cells carry 3.00 mA at tt, 2.79 mA at ss_hot, 2.94 mA at ss_cold and 3.13 mA at ff_cold without mismatch (model bench). With mismatch the four cell currents of one die spread, because the PDK draws the Is of every npn13G2 with 10% sigma whatever its size, and the trim sees only the DAC's replica. A trimmed code follows neither the supply nor the temperature: trimmed at 27 C and 2.5 V and held, the cells move by -9.6% at ss_hot (2.375 V, 85 C), -7.0% at ss_cold and +8.9% at ff_cold, and S21 at ss_hot falls to 8.62 dB (`make held-code`, runs/held_code.txt, commit 8df71bf).
 
-The highest RF input at which every HBT stays under 1.5 V at 2.625 V in amplify mode is -11.3 dBm, at ff_cold and 10.6 GHz (`make max-input`, runs/max_input.txt, commit 664f692). In bypass the mode bench applies +5 dBm at every corner with every HBT under 1.5 V.
+The highest RF input at which every HBT stays under 1.5 V at 2.625 V in amplify mode is -10.3 dBm, at ss_cold and 3.1 GHz and at ff_cold and 6.5 GHz (`make max-input`, runs/max_input.txt, commit 664f692). In bypass the mode bench applies +5 dBm at every corner with every HBT under 1.5 V.
 
 ## Layout
 

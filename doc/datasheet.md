@@ -82,7 +82,7 @@ A mode change needs no clock. Its order comes from cell_header's own delays and 
 | 2 | once vcell is sensed below 0.6 to 0.8 V and 8 to 10 ns later, the unit reference is cut, VB1 is pulled to VSS and the T closes | 19 to 24 ns after BYPASS falls the header's gate is released, and vcell ramps up at 55 to 85 mV/ns |
 | settled | within 1 dB of the bypass gain 39 to 51 ns after the edge | within 1 dB of the amplifier's gain 47 to 68 ns after the edge |
 
-The mode bench runs one bypass at each corner at VCC = 2.625 V, with -18 dBm at 6.5 GHz in amplify mode and +5 dBm in bypass. Its rows hold the peak Vce of every HBT through both changes, the time to within 1 dB of the settled gain, and the cell current 100 to 110 ns after BYPASS falls against the current before. It also prints the step that each change puts on RFOUT, about 40 mV into bypass (the ramp coupling through the output DC block) and about 20 mV out of it.
+The mode bench runs one bypass at each corner at VCC = 2.625 V, with -18 dBm at 6.5 GHz in amplify mode and +5 dBm from 75 ns after BYPASS rises until 14 ns before it falls. Its rows hold the peak Vce of every HBT through both changes, the time to within 1 dB of the settled gain, and the cell current 100 to 110 ns after BYPASS falls against the current before. It also prints the step that each change puts on RFOUT, about 40 mV into bypass (the ramp coupling through the output DC block) and about 20 mV out of it.
 
 ### Bypass and the trim logic
 
@@ -136,11 +136,11 @@ Beyond these ratings an HBT can exceed 1.5 V of collector-emitter voltage, the s
 | ambient temperature, operating | -20 to 85 C | the simulated range |
 | Vce of any HBT, signal included | 1.5 V | the specification's headroom limit |
 | available RF power at RFIN, amplify mode | see the table below | |
-| available RF power at RFIN, bypass | +5 dBm | the highest input of the mode bench, at which every HBT stays under 1.5 V at every corner |
+| available RF power at RFIN, bypass | +5 dBm | the highest input of the mode bench, applied from 75 ns after BYPASS rises until 14 ns before it falls; before that window and through both mode changes, the amplify-mode rating applies |
 
 The maximum RF input is the highest available power from a 50 ohm source at which every HBT stays under 1.5 V of peak collector-emitter voltage at VCC = 2.625 V, after the trim search. It is measured by the max_input bench (signoff/ratings/ratings.toml) at each frequency and locked corner with a power staircase from -30 to 0 dBm, in steps of 1 dB from -14 dBm. Each step lasts long enough for the rectified current and the bias to settle and is read over its last periods, and the rating is interpolated where the largest peak Vce of any HBT reaches 1.5 V. At 6.5 GHz the rating lies below the input 1 dB compression point at every corner, so the amplifier must not be driven into compression.
 
-In bypass the cells carry no current and their collectors sit near VSS, so the collector-emitter voltage stays low: over the bypass compression sweep up to +16 dBm at 6.5 GHz the largest Vce of any HBT is 1.17 V, at ss_cold (bypass_p1db bench, `bypass_vce_max_v`, .ci/run on a fresh clone of 3fc852a). The input devices' bases carry the signal, however, and at +16 dBm their base-emitter junctions are reverse-biased by up to 2.86 V at ff_cold (`bypass_vbe_min_v`). The PDK documents read here give no rating for that stress, so the bypass rating stays at +5 dBm, the highest input simulated through a mode change.
+In bypass the cells carry no current and their collectors sit near VSS, so the collector-emitter voltage stays low: over the bypass compression sweep up to +16 dBm at 6.5 GHz the largest Vce of any HBT is 1.17 V, at ss_cold (bypass_p1db bench, `bypass_vce_max_v`, .ci/run on a fresh clone of 3fc852a). The input devices' bases carry the signal, however, and at +16 dBm their base-emitter junctions are reverse-biased by up to 2.86 V at ff_cold (`bypass_vbe_min_v`). The PDK documents read here give no rating for that stress, so the bypass rating stays at +5 dBm, the highest input of the mode bench.
 
 <!-- generated: maximum rf input; made by make datasheet (python3 -m leyra.datasheet), do not edit -->
 Figures from `make max-input`, runs of 2026-12-22 21:13 UTC to 2026-12-22 21:34 UTC (commit 664f692), extracted core, VCC = 2.625 V, rounded down to 0.1 dB. The device in parentheses is the first HBT to reach 1.5 V. The absolute maximum RF input is -10.3 dBm.
@@ -163,6 +163,9 @@ Figures from `make max-input`, runs of 2026-12-22 21:13 UTC to 2026-12-22 21:34 
 | CLK frequency | | 10 | | MHz |
 | source and load impedance | | 50 | | ohm |
 | available RF input | | | the maximum RF input rating | dBm |
+| VCC rise time from 0 V, BYPASS low | 1 | | | us |
+
+VDDL must be up before VCC rises. A faster rise of VCC, at power-up or after a dropout, must be made with BYPASS held high until VCC has reached its final value, because with BYPASS low the cell header passes VCC to the cells before VB1 is up, and an input HBT can then exceed 1.5 V.
 
 The benches drive CLK, RST_N and TRIM_EN through 50 ohm with 100 ps edges, and IREF from a current source with 10 Mohm and 1 pF beside it. The logic outputs are loaded with 20 fF each.
 
