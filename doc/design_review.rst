@@ -293,3 +293,9 @@ covers each finding.
      - serious
      - The datasheet states the power-up order and the bypass rating's window.
      - No bench reads Vce there.
+   * - U2
+     - Out of bypass each cascode's Vce overshoots its settled value, so the steady amplify rating leaves no
+       margin for the exit.
+     - serious
+     - The datasheet rates RFIN at -18 dBm until 110 ns after BYPASS falls.
+     - Row ``mode_vce_max`` (mode bench, -18 dBm).

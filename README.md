@@ -19,7 +19,7 @@ Leyra-span is the receive front end of an ultra-wideband body-area radio on IHP 
  BYPASS -> cell_header (sequencer) -> cut -> bias_dac, through -> bypass_switch; BYPASS -> trim_sar
 ```
 
-Cell Gk joins the base-line node bk and the collector-line node ck. The reverse wave on the collector line dies in Rtc at the c1 end, and the forward wave leaves after c4. In bypass the header's output vcell ramps to VSS before the bias is cut and the switch closes, and out of bypass the bias returns before vcell ramps up, so no HBT sees more than 1.5 V on the way.
+Cell Gk joins the base-line node bk and the collector-line node ck. The reverse wave on the collector line dies in Rtc at the c1 end, and the forward wave leaves after c4. In bypass the header's output vcell ramps to VSS before the bias is cut and the switch closes, and out of bypass the bias returns before vcell ramps up, so at the mode bench's input no HBT sees more than 1.5 V on the way.
 
 ## Results
 

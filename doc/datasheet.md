@@ -136,7 +136,8 @@ Beyond these ratings an HBT can exceed 1.5 V of collector-emitter voltage, the s
 | ambient temperature, operating | -20 to 85 C | the simulated range |
 | Vce of any HBT, signal included | 1.5 V | the specification's headroom limit |
 | available RF power at RFIN, amplify mode | see the table below | |
-| available RF power at RFIN, bypass | +5 dBm | the highest input of the mode bench, applied from 75 ns after BYPASS rises until 14 ns before it falls; before that window and through both mode changes, the amplify-mode rating applies |
+| available RF power at RFIN, mode changes | -18 dBm | the amplify-mode input of the mode bench, which holds it until 110 ns after BYPASS falls; the table below holds in steady amplify mode only |
+| available RF power at RFIN, bypass | +5 dBm | the highest input of the mode bench, applied from 75 ns after BYPASS rises until 14 ns before it falls; before that window, and from its end until 110 ns after BYPASS falls, the mode-change rating applies |
 
 The maximum RF input is the highest available power from a 50 ohm source at which every HBT stays under 1.5 V of peak collector-emitter voltage at VCC = 2.625 V, after the trim search. It is measured by the max_input bench (signoff/ratings/ratings.toml) at each frequency and locked corner with a power staircase from -30 to 0 dBm, in steps of 1 dB from -14 dBm. Each step lasts long enough for the rectified current and the bias to settle and is read over its last periods, and the rating is interpolated where the largest peak Vce of any HBT reaches 1.5 V. At 6.5 GHz the rating lies below the input 1 dB compression point at every corner, so the amplifier must not be driven into compression.
 
